@@ -1,0 +1,8 @@
+* rh_inv_stack_1: plain stacked inverter. nmid and pmid are shared diffusions with no contact.
+* Sizes follow the kit's inv_1 for each stacked device.
+.subckt rh_inv_stack_1 A Y VDD VSS
+XMN1 nmid A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN2 Y A nmid VSS sg13_lv_nmos w=0.74u l=0.13u
+XMP1 pmid A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP2 Y A pmid VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends rh_inv_stack_1

@@ -1,0 +1,144 @@
+Cells
+=====
+
+The library hardens its cells against single-event upsets with the
+reduced-sensitive-range (RSR) structure, ported from FD-SOI to the bulk 1.2 V
+devices of IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos). Every cell sits on our
+own row template (site RhCoreSite, 0.48 x 5.04 um) and carries a substrate
+guard bar under VSS and a well guard bar under VDD. A cell is therefore tied
+wherever it is placed. Every supply pin is VDD or VSS. Cell names start with
+rh\_ and not with sg13g2\_, because signoff takes any sg13g2\_ name for a kit
+cell.
+
+The central cells (the two inverters, the RSR tristate inverter and the
+low-delay RSR flip-flop) must route in a block before anything else is drawn.
+Fill and rh_buf_1 come with them. A gap of two sites in a row breaks NWell
+spacing NW.b (0.48 um against 0.62 um), and the flow's repair and clock-tree
+steps stop with RSZ-0022 when the library has no buffer. rh_fill_1 on its own
+has too little pSD for pSD.k, so it is only placed between gated cells, where
+the pSD of the guard bars merges.
+
+=====================  ========================================================================  ==================  =====================
+Cell                   Function                                                                  Pins                State
+=====================  ========================================================================  ==================  =====================
+rh_inv_rsr_1           RSR inverter                                                              A, Y                drawn in this release
+rh_inv_stack_1         plain stacked inverter                                                    A, Y                drawn in this release
+rh_fill_1, _2, _4, _8  fill of 1, 2, 4 and 8 sites (rails, guard bars and wells only)            none                drawn in this release
+rh_tinv_rsr_1          RSR tristate inverter (Z = !A while EN = 1, high impedance while EN = 0)  A, EN, Z            planned
+rh_dff_rsrld_1         low-delay RSR flip-flop, rising edge                                      D, CLK, Q           planned
+rh_buf_1               buffer of two RSR inverters                                               A, X                planned
+rh_tinv_stack_1        stacked tristate inverter, reference for the hardening study              A, EN, Z            planned
+rh_dff_stack_1         stacked flip-flop, reference for the hardening study                      D, CLK, Q           planned
+rh_dff_rsr_1           RSR flip-flop with a transmission gate, reference for the study           D, CLK, Q           planned
+rh_tdc_delay_1         ring stage of the TDC                                                     A, Y                planned
+rh_tdc_latch_1         phase capture latch                                                       D, G, Q             planned
+rh_dffr_rsrld_1        low-delay RSR flip-flop with asynchronous clear                           D, CLK, RESET_B, Q  planned
+rh_dco_stage_1         ring stage with a 2-bit load trim                                         A, T0, T1, Y        planned
+rh_pfd_1               phase-frequency detector                                                  REF, FB, UP, DN     planned
+rh_buf_4               buffer                                                                    A, X                planned
+rh_tiehi_1             tie high                                                                  HI                  planned
+rh_tielo_1             tie low                                                                   LO                  planned
+rh_tap_1               guard-ring column in both wells, also the row end cap                     none                planned
+\*_hda_1               variants with hardened input stages for high data activity                as the base cell    later release
+=====================  ========================================================================  ==================  =====================
+
+Transistor topology
+-------------------
+
+Both inverters have four devices. In the stacked inverter each rail reaches Y
+through two devices in series, and all four gates are on A. The diffusion
+between the two NMOS devices (nmid) and the one between the two PMOS devices
+(pmid) are shared and carry no contact. The RSR inverter contacts both middle
+diffusions and ties them by metal into one net, mid. The outer devices then
+act as an inverter that drives mid from the rails, and the inner devices pass
+mid on to Y. In the paper's 65 nm FD-SOI simulations the tie clears the
+charge that a strike leaves between the two devices, and an RSR latch survives
+strikes at seven times the LET that upsets a stacked latch (Radiation-Hardened
+Structure to Reduce Sensitive Range of a Stacked Structure for FDSOI,
+section II). How much of that carries over to bulk is what our hardening study
+measures.
+
+======  ============  =======  ========================  ======================
+Device  Type          Width    rh_inv_stack_1 (D, G, S)  rh_inv_rsr_1 (D, G, S)
+======  ============  =======  ========================  ======================
+MN1     sg13_lv_nmos  0.74 um  nmid, A, VSS              mid, A, VSS
+MN2     sg13_lv_nmos  0.74 um  Y, A, nmid                Y, A, mid
+MP1     sg13_lv_pmos  1.12 um  pmid, A, VDD              mid, A, VDD
+MP2     sg13_lv_pmos  1.12 um  Y, A, pmid                Y, A, mid
+======  ============  =======  ========================  ======================
+
+Every device has L = 0.13 um. The space D between the two gates of a pair is
+a cell parameter, at least 0.19 um in a plain stack and 0.43 um in an RSR
+pair, which needs room for the contact between the gates. A stacked reference
+cell is drawn at the same D as its RSR twin to let the study compare the tie
+alone. The study takes D from the layout and not from the parameter.
+
+Rules for the TDC cells
+-----------------------
+
+The TDC measures a pulse with a ring oscillator and a counter. The counter of
+rh_dffr_rsrld_1 flip-flops counts ring periods, rh_tdc_latch_1 cells latch
+the ring phases, and the width is count x period + phase x LSB. The LSB is
+one stage delay, and a ring of N stages has a period of 2N LSB. The counter is
+cleared before each measurement, which also removes an upset that hit it
+while idle, and a count that reaches 2^n is flagged as out of range. None of
+the TDC cells is drawn yet and nothing here has been simulated. The rules
+below are what the parts must meet when they are drawn.
+
+Ring stages
+~~~~~~~~~~~
+
+Every measurement must start from the same ring state. The ring therefore
+contains a stage with a static gate input, which drives the stage output to a
+fixed level while the gate is low. The idle pattern of every ring node follows
+from that level, is stated with the cell, and the phase decoder works from it.
+The gate rises with the pulse and stays high past the end of the pulse until
+the capture below has settled.
+
+A tristate stage does not meet this rule. With rh_tinv_rsr_1 in the ring and
+EN on the pulse, Z floats at its last level, so consecutive measurements start
+on opposite edges and one latched pattern stands for two widths half a period
+apart. At 125 C the floating node also drifts by leakage, and a strike on it
+changes the start of the next measurement, which clearing the counter does not
+undo. rh_tdc_delay_1 and rh_dco_stage_1 have no gate input as listed, and the
+library has no NAND or NOR, so the pins in the table will change when the
+gated stage is drawn.
+
+Capture and counters
+~~~~~~~~~~~~~~~~~~~~
+
+The ring keeps running past the end of the pulse. At the falling edge of the
+pulse the phases are captured together with the values of two counters clocked
+half a ring period apart, and the phase selects the counter that was not
+switching at that moment. A single counter fails near a counted edge. Take a
+9-stage ring (18 LSB period) whose stage 1 falls at 0, 18 and 36 LSB. A pulse
+that ends at 36 LSB cuts the third fall to a runt, and the latches and the
+counter can judge the runt differently. The reading is then 18 LSB (phase 0,
+fall not counted) or 53 LSB (phase 17, fall counted) where about 36 LSB is
+right, and no fixed offset corrects both.
+
+The TDC testbench presets the counter with ``.ic``, measures pulses of 3.4
+and then 1.0 periods, sends one pulse past the range, and sweeps the pulse
+width across one full ring period. Every reading in range must be within
+1 LSB of the pulse width.
+
+Phase-frequency detector
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+rh_pfd_1 must be static. Each half stores two bits, its output and whether
+the present high level of its clock has been used. After a reset with REF
+still high, UP must stay low until the next rising edge of REF. Each of the
+four bits is held in an RSR storage loop, and the reset is generated inside
+the cell. The loops alone take 32 devices before any input, clock or reset
+device, and the compact PFD of about 20 devices in the plan is dropped. A cell
+that small keeps its state on floating nodes, which a small strike flips and
+which leak away at 125 C with a slow or stopped REF, while logic and Liberty
+checks at normal clock rates still pass. The generator's model and the CI
+budget are sized for the real device count, and the cell stays pending
+(unbuilt:cell:rh_pfd_1) until it solves.
+
+Area and timing
+---------------
+
+Cell areas, delays and pin capacitances will be given here once the cells are
+characterised, which is a later issue.

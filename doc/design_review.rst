@@ -1,0 +1,70 @@
+Design review
+=============
+
+Before any design work the plan was given to reviewers who saw only the
+requirements and the plan. They worked concrete cases through it with the
+kit's rule values, recomputed its budgets and reported only the faults they
+could show. The plan was changed for each fault. The last three rows come
+from a second review of the TDC part of the plan, done the same way. Nothing
+was simulated for those three because the TDC cells do not exist yet.
+
+The table records no results. Its last column names the test or run that
+covers each case and, where the part is not built yet, says so and gives the
+row of the pending list that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - The central block cannot get through the flow. With only the central cells in the Liberty, repair_design stops with RSZ-0022 because there is no buffer, and clock-tree synthesis has none either. Before that, Yosys's ``check -assert -mapped`` rejects the tristate bus (two Z pins on one net), and the floorplan asks for a tie cell.
+     - high
+     - rh_buf_1 joins the central set. The central netlist goes in through SYNTH_NETLIST_FILES, and the block sets SKIP_REPAIR_TIE_FANOUT and DONT_BUFFER_PORTS.
+     - The central block run in CI reaching 6_final.odb and passing signoff's routed check. Not built yet, because the block comes with the tristate inverter, the flip-flop and the buffer. Pending row ``central:routed``.
+   * - A 0.085 um grid meets the Metal2 tracks (x = 0.24 + 0.48k) only at every 17th track, first at x = 4.08 um. Neither inverter then has a Via1 point, so two access points per pin cannot be met. Cell edges at multiples of 0.48 um are off that grid, and the 0.42 um Metal1 tracks miss the gate contact slot (y = 2.12 to 2.50 um).
+     - high
+     - Devices and Metal1 on a 0.08 um grid in x (site 6 steps, track offset 3 steps). Metal2 and Via1 only on the tracks, every y on a 0.03 um grid, and the template snapped to both.
+     - ``tests/test_template.py::test_template_on_grid``, ``tests/test_generator.py::test_metal2_and_via1_on_tracks`` and ``tests/test_generator.py::test_pins_have_two_access_points``.
+   * - A cell whose solve ran out of its count stopped the build. ``make check`` then failed before signoff read the pending list, and the central block could not reach an open sign-off.
+     - high
+     - An unsolved cell gets a status file and no views, and the build goes on. The solve is deterministic, so the cell stays an unbuilt pending row until it solves. A missing or garbled status file fails the build.
+     - ``tests/test_build.py::test_unsolved_cell_gets_status_and_no_views`` and ``tests/test_build.py::test_garbled_status_fails_build``.
+   * - On 2 cores the planned stages added up to 74 minutes. Cutting the solver count or the bisection steps on small machines changes the flip-flop's LEF and moves setup and hold by 0.7 to 12 ps, while the rebuilt check allows 0.5 ps.
+     - high
+     - The budget is set for 2 cores at 51 minutes, with one configuration for every machine. A stage that grows is cut in its own work, the same on every machine.
+     - ``.ci/run`` prints every stage's time. The timed run on two cores (``taskset -c 0,1``) and the comparison of views built on 2 and 8 cores come with the characterisation and block stages and have not been run yet.
+   * - Characterisation needs about four times its budget. One deck per point gives about 8,300 decks at tt and ss, or 179 core-minutes against a 10-minute stage on 8 cores. Loading the models dominates short runs (a 2.5 ns transient of the extracted flip-flop took 0.95 s).
+     - high
+     - One deck per job loads the models once and steps its points with alter and reset. Setup and hold searches start from the result at the neighbouring slew and take a fixed number of steps.
+     - Comes with the characteriser, which is not built yet. A unit test counts jobs and model loads, and a characterisation is timed on two cores.
+   * - The budget had no line for the hardening study, which runs in every CI run. About 9,400 runs for the study cells at two corners (over 200 core-minutes), and the two-node stage had no bound.
+     - high
+     - One deck per search, stepping the charge with alterparam and reset. The sign-off rows hold at tt with the reason written, and the two-node stage takes the two devices of each stack. ``make study`` runs ss and the two-node stage outside CI.
+     - Comes with the study, which is not built yet. A unit test counts the study's jobs, and CI prints the stage time.
+   * - The TDC counter cannot start from zero because no cell had a reset. With a 7-stage ring (14 LSB period) a 4-bit counter that powers up at 11 reads a 20 LSB pulse as 174 LSB, and an upset in the idle counter spoils every later reading.
+     - medium
+     - The counter is built from rh_dffr_rsrld_1, the low-delay RSR flip-flop with asynchronous clear, and is cleared before each measurement. A count that reaches 2^n is flagged as out of range.
+     - Comes with the TDC, which is not built yet. The TDC bench presets the count with ``.ic``, measures pulses of 3.4 and then 1.0 periods to within 1 LSB, and sends one pulse past the range. Pending rows ``unbuilt:cell:rh_dffr_rsrld_1`` and ``unbuilt:block:tdc``.
+   * - The flip-flop's model is large. Its routing alone is about 4,575 edges for 17 nets, near 286,000 Booleans for one worker, and a PFD of two such flip-flops would have about 68 devices.
+     - high
+     - The 0.08 um grid, deterministic multi-worker CP-SAT with fixed workers and counts, and a deterministic hint. The compact PFD of about 20 devices in this fix was dropped after the third TDC case below.
+     - Comes with the flip-flop, which is not built yet. CI's generation stage solves rh_dff_rsrld_1 on two cores and records its status and gap. Pending row ``unbuilt:cell:rh_dff_rsrld_1``.
+   * - rh_fill_1 on its own breaks pSD.k, with 0.173 um² of pSD against 0.25 um².
+     - none
+     - Not a fault. signoff does not check a cell without gates on its own. It places the cell between two copies of the narrowest gated row cell, where the pSD of the guard bars merges.
+     - The drc item of rh_fill_1 in ``signoff run signoff/central.toml``.
+   * - The TDC can be one ring period wrong when the pulse ends on a counted edge. In a 9-stage ring (18 LSB period) stage 1 falls at 0, 18 and 36 LSB. A pulse ending at 36 LSB cuts the third fall to a runt, which the phase latches and the counter judge separately. The result is 18 LSB (phase 0, fall not counted) or 53 LSB (phase 17, fall counted) instead of about 36, and no fixed offset corrects it.
+     - high
+     - The ring keeps running past the end of the pulse. At that edge the phases and two counters clocked half a period apart are captured, and the phase selects the counter that has settled. A bench sweeps the pulse width across a full period.
+     - Comes with the TDC, which is not built yet. Pending rows ``unbuilt:block:tdc`` and ``unbuilt:tdc:lsb``.
+   * - No cell can stop the ring in a known state. rh_tdc_delay_1 and rh_dco_stage_1 have no enable, and the library has no NAND or NOR. rh_tinv_rsr_1 as a gated stage leaves Z floating at its last level, so successive measurements start on opposite edges and the same latched pattern stands for widths half a period apart. At 125 C the floating Z drifts by leakage, and a strike on it flips the next start, which clearing the counter does not repair.
+     - high
+     - The ring contains a stage with a static gate input that drives its output to a fixed level while that input is low. The idle pattern of the ring is stated, and phases are decoded from it.
+     - Comes with the TDC delay cell, which is not built yet. Pending rows ``unbuilt:cell:rh_tdc_delay_1`` and ``unbuilt:block:tdc``.
+   * - A PFD of about 20 devices cannot hold its state statically. Each half stores its output and whether the present high level of its clock has been used, so the PFD stores four bits. Four loops of plain inverters take 16 devices and four loops of RSR inverters take 32, before any input, clock or reset device. A 20-device PFD keeps state on floating nodes, which a small strike flips and which leak away at 125 C with a slow or stopped REF, while logic and Liberty checks at normal clock rates still pass.
+     - high
+     - The PFD is static, with RSR storage loops and an internal reset. The generator's model and the CI budget are sized for its real device count, and the cell stays pending until it solves.
+     - Comes with the PFD, which is not built yet. Pending row ``unbuilt:cell:rh_pfd_1``.

@@ -1,0 +1,43 @@
+# RH cells for IHP SG13G2
+
+An upset-tolerant standard-cell library for the read-out timing of a space instrument, on the
+1.2 V devices of IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos). The cells use the reduced-sensitive-range
+(RSR) structure, in which the middle diffusions of each stacked pair are tied by metal, ported from
+FD-SOI to bulk on our own 5.04 um row. Every cell is placed and routed inside by one exact CP-SAT
+model (OR-Tools) and drawn with klayout.db.
+
+This release holds the row template, the generator, the RSR and plain stacked inverters
+(rh_inv_rsr_1, rh_inv_stack_1) and the fill cells (rh_fill_1, _2, _4, _8). What is not met yet is
+listed in signoff/pending.
+
+## Commands
+
+Both commands do all of their own set-up on a fresh machine, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make` | creates a virtual environment under build/venv with the pinned packages of requirements.txt, then builds every cell from cells/ into build/gds and build/lef |
+| `make check` | runs the unit tests, builds every cell from source and runs `signoff run signoff/central.toml` |
+
+`make views` copies the built LEF into views/lef, where it is committed. `make redraw` draws the
+cells again from their saved solutions without solving.
+
+## Tools the project needs
+
+- `signoff`, the sign-off command installed on the machine (`signoff help`). It judges the library
+  and builds nothing. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed
+  off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- Python 3.11 with the venv module, and the IHP SG13G2 PDK under $PDK_ROOT.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| rhcells/ | the Python package: rules, template, schematic reader, model, drawing, LEF writer, build |
+| cells/ | hand-written schematics (CELL.spice) and recipes (CELL.toml) |
+| views/lef/ | committed LEF abstracts, written by the generator |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | template, generator, cells and the design review |
+| tests/ | unit tests, our own inputs in tests/cases, the planted faults in tests/faults |
+
+CI runs `.ci/run`, which installs what is missing and then calls `make check`.
