@@ -17,7 +17,7 @@ from .schematic import SUPPLIES
 SEED = 1
 WORKERS = 2
 FIRST_LIMIT = 60.0
-IMPROVE_LIMIT = 20.0
+IMPROVE_LIMIT = 10.0
 
 # objective weights: Metal2 first, then contacts and vias, then wire
 WEIGHT_METAL2 = 100000
@@ -296,7 +296,7 @@ class CellModel:
                 if other is None:
                     continue
                 for net in self.nets:
-                    m.Add(literals[net] + sum(other.values()) - other[net] <= 1)
+                    m.AddAtMostOne([literals[net]] + [other[name] for name in other if name != net])
                     if step >= 3:
                         m.AddBoolOr([literals[net].Not(), other[net].Not(), self.h_edge[(column, row, net)]])
         for row in range(len(ROWS) - 1):
@@ -307,7 +307,7 @@ class CellModel:
                     mine = [self.v_edge[(column, row, net)] for net in self.nets]
                     theirs = [self.v_edge[(column + step, row, net)] for net in self.nets]
                     for index, net in enumerate(self.nets):
-                        m.Add(mine[index] + sum(theirs) - theirs[index] <= 1)
+                        m.AddAtMostOne([mine[index]] + [edge for position, edge in enumerate(theirs) if position != index])
                         if step >= 3:
                             m.AddBoolOr([mine[index].Not(), theirs[index].Not(),
                                          self.v_edge[(column + 1, row, net)]])
@@ -388,7 +388,7 @@ class CellModel:
                     m.AddBoolOr([self.m2[(column, row)][net].Not()] + [edge for edge in (below, above) if edge is not None])
                     if row + 1 < len(ROWS):
                         upper = self.m2[(column, row + 1)]
-                        m.Add(self.m2[(column, row)][net] + sum(upper.values()) - upper[net] <= 1)
+                        m.AddAtMostOne([self.m2[(column, row)][net]] + [upper[name] for name in upper if name != net])
                         m.AddBoolOr([self.m2[(column, row)][net].Not(), upper[net].Not(), self.m2_edge[(column, row, net)]])
 
     def _band(self):
@@ -414,7 +414,7 @@ class CellModel:
                 if other is None:
                     continue
                 for net in self.gate_nets:
-                    m.Add(self.occ[h][net] + sum(other.values()) - other[net] <= 1)
+                    m.AddAtMostOne([self.occ[h][net]] + [other[name] for name in other if name != net])
                     if step >= 2:
                         m.AddBoolOr([self.occ[h][net].Not(), other[net].Not(), self.occ[h + 1][net]])
             if h + 1 in self.occ:
@@ -643,6 +643,9 @@ class CellModel:
         parameters.num_workers = workers
         parameters.interleave_search = workers > 1
         parameters.max_deterministic_time = max(limit, 0.01)
+        if not objective:
+            # probing in presolve took half the wall time of a first solution on the inverters
+            parameters.cp_model_probing_level = 0
         if objective and metal2:
             return solver, solver.Solve(self.m)
         restricted = self.m.clone()
