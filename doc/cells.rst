@@ -140,5 +140,18 @@ budget are sized for the real device count, and the cell stays pending
 Area and timing
 ---------------
 
-Cell areas, delays and pin capacitances will be given here once the cells are
-characterised, which is a later issue.
+The areas below are the lvs figures (CELL.area_um2) of one run of
+``signoff run signoff/central.toml`` on the cells of this release, set beside
+the kit's sg13g2_inv_1 from its LEF. Delays, pin capacitance and leakage come
+with characterisation, which is not built yet.
+
+===============  ==============  ===========
+Cell             Size (um)       Area (um2)
+===============  ==============  ===========
+rh_inv_stack_1   1.92 x 5.04     9.68
+rh_inv_rsr_1     2.40 x 5.04     12.10
+sg13g2_inv_1     1.44 x 3.78     5.44
+===============  ==============  ===========
+
+The solver proved four sites infeasible for the RSR inverter, whose mid net
+must also cross the gap between the wells, where A has its gate contact.

@@ -116,8 +116,9 @@ site to it.
 Results of the current build
 ----------------------------
 
-The figures below are from one run of ``python -m rhcells.build`` on the 8-core development machine
-(two cells in parallel), read from the status files.
+The figures below are from one run of ``python -m rhcells.build --jobs 6`` on the 8-core development
+machine, read from the status files. A second run into another folder gave byte-equal GDS and equal
+LEF for every cell.
 
 .. list-table::
    :header-rows: 1
@@ -127,19 +128,25 @@ The figures below are from one run of ``python -m rhcells.build`` on the 8-core 
      - status
      - objective
      - bound
+     - gap
      - CPU
    * - rh_inv_stack_1
      - 4 sites, 1.92 um
      - FEASIBLE
-     - 153
+     - 161
      - 132
-     - 164 s
+     - 18 %
+     - 103 s
    * - rh_inv_rsr_1
      - 5 sites, 2.40 um (4 sites proved infeasible)
      - FEASIBLE
-     - 187
+     - 223
      - 130
-     - 232 s
+     - 42 %
+     - 119 s
 
-Both take longer than the one CPU minute we aimed for, and neither is proved optimal within the
-improvement limit.
+The kit's sg13g2_inv_1 is 1.44 x 3.78 um (5.44 um2). Our stacked inverter takes 9.68 um2 and the RSR
+inverter 12.10 um2, because each holds four devices on a taller row with both guard bars. Both cells
+take longer than the one CPU minute we aimed for. Most of it goes to the improvement step, and neither
+cell is proved optimal within its limit, so the routing is longer than it needs to be. The width is
+optimal for both, because the smaller widths are below the lower bound or proved infeasible.
