@@ -94,7 +94,8 @@ Solving
 For each width from a lower bound up to the recipe's ``max_sites``, the model is built and solved in
 two steps. First one worker looks for any solution, at first with Metal2 switched off and then with it.
 INFEASIBLE moves on to the next width. A solution found is then given as a hint to an optimisation with
-two workers in CP-SAT's interleaved mode. The seed (1), the worker counts and both limits are
+two workers in CP-SAT's interleaved mode. Presolve probing and symmetry detection are switched off in
+both steps, because on the inverters they took about half of the wall time and bought nothing. The seed (1), the worker counts and both limits are
 constants of ``rhcells/model.py`` and are deterministic time, never seconds, so a rebuild gives the
 same GDS and LEF on every machine.
 
@@ -133,17 +134,17 @@ LEF for every cell.
    * - rh_inv_stack_1
      - 4 sites, 1.92 um
      - FEASIBLE
-     - 161
+     - 153
      - 132
-     - 18 %
-     - 103 s
+     - 14 %
+     - 82 s
    * - rh_inv_rsr_1
      - 5 sites, 2.40 um (4 sites proved infeasible)
      - FEASIBLE
-     - 223
-     - 130
-     - 42 %
-     - 119 s
+     - 216
+     - 128
+     - 41 %
+     - 82 s
 
 The kit's sg13g2_inv_1 is 1.44 x 3.78 um (5.44 um2). Our stacked inverter takes 9.68 um2 and the RSR
 inverter 12.10 um2, because each holds four devices on a taller row with both guard bars. Both cells

@@ -19,8 +19,8 @@ Rows and layers
      - value
      - reason
    * - rails
-     - Metal1, y -0.22 to 0.22 (VSS) and 4.82 to 5.26 (VDD), full width
-     - as the kit's rails, so abutted rows share them
+     - Metal1, y -0.24 to 0.24 (VSS) and 4.80 to 5.28 (VDD), full width
+     - abutted rows share them; 0.48 wide rather than the kit's 0.44 to keep the edges on the y grid
    * - substrate guard bar
      - Activ y -0.15 to 0.15 in pSD y -0.18 to 0.18, Cont at x = 0.24 + 0.48k
      - a tie under every VSS rail (pSD.c1)
@@ -31,7 +31,7 @@ Rows and layers
      - y 2.31 to 5.43, x from -0.24 to width + 0.24
      - NW.c, NW.d and NW.e; wells of abutted cells merge
    * - pSD over the PMOS
-     - y 2.31 to 4.86, x from -0.07 to width + 0.07
+     - y 2.31 to 4.86, x from -0.08 to width + 0.08
      - pSD.i over the gates, pSD.d1 to the well bar; the overhang keeps pSD.c at a row end
    * - NMOS region
      - Activ within y 0.48 to 1.98, drawn top-aligned at 1.83

@@ -159,7 +159,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: every schematic in cells/)")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 1) // model.WORKERS))
+    parser.add_argument("--jobs", type=int, default=max(1, len(os.sched_getaffinity(0)) // model.WORKERS))
     parser.add_argument("--redraw", action="store_true", help="draw again from the saved solutions")
     parser.add_argument("--first-limit", type=float, default=model.FIRST_LIMIT)
     parser.add_argument("--improve-limit", type=float, default=model.IMPROVE_LIMIT)

@@ -643,9 +643,9 @@ class CellModel:
         parameters.num_workers = workers
         parameters.interleave_search = workers > 1
         parameters.max_deterministic_time = max(limit, 0.01)
-        if not objective:
-            # probing in presolve took half the wall time of a first solution on the inverters
-            parameters.cp_model_probing_level = 0
+        # presolve probing and symmetry detection took half the wall time on the inverters
+        parameters.cp_model_probing_level = 0
+        parameters.symmetry_level = 0
         if objective and metal2:
             return solver, solver.Solve(self.m)
         restricted = self.m.clone()

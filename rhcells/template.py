@@ -10,7 +10,8 @@ ROW_HEIGHT = 5040
 SITE_NAME = "RhCoreSite"
 
 # rails and guard bars
-RAIL_HALF = 220
+# rails are 0.48 wide, not the kit's 0.44, so that their edges stay on the 30 nm y grid
+RAIL_HALF = 240
 SUB_BAR = (-150, 150)
 SUB_BAR_PSD = (SUB_BAR[0] - value("pSD.c1"), SUB_BAR[1] + value("pSD.c1"))
 WELL_BAR = (ROW_HEIGHT - 150, ROW_HEIGHT + 150)
@@ -26,13 +27,12 @@ P_ALIGN_BOTTOM = 2790
 # wells and implant
 NWELL = (2310, WELL_BAR[1] + value("NW.e"))
 NWELL_OVERHANG = 240
-PSD_OVERHANG = 70
+PSD_OVERHANG = 80
 P_PSD = (NWELL[0], WELL_BAR[0] - value("pSD.d1"))
 
 # gate access in the gap between the wells
 GATE_CONTACT_Y = 2310
 POLY_BAND = (2160, 2460)
-GATE_CONTACT_BAND = (2120, 2500)
 
 # routing
 TRACK_PITCH = 420
@@ -88,7 +88,7 @@ def coordinates():
     }
     for name, pair in [("sub_bar", SUB_BAR), ("sub_bar_psd", SUB_BAR_PSD), ("well_bar", WELL_BAR),
                        ("n_region", N_REGION), ("p_region", P_REGION), ("nwell", NWELL),
-                       ("p_psd", P_PSD), ("poly_band", POLY_BAND), ("gate_contact_band", GATE_CONTACT_BAND)]:
+                       ("p_psd", P_PSD), ("poly_band", POLY_BAND)]:
         values[name + "_low"], values[name + "_high"] = pair
     for index, row in enumerate(TRACK_ROWS):
         values[f"track_{index}"] = row

@@ -1,0 +1,5 @@
+* tc_bad_model: tc_inv with a device model the generator does not know
+.subckt tc_bad_model A Y VDD VSS
+XMN Y A VSS VSS sg13_hv_nmos w=0.74u l=0.13u
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends tc_bad_model

@@ -1,0 +1,4 @@
+cell = "tc_bad_recipe"
+inputs = ["A"]
+outputs = ["Y"]
+max_sites = four

@@ -1,0 +1,2 @@
+cell = "tc_fill"
+sites = 1

@@ -1,0 +1,4 @@
+* tc_no_ends: tc_inv without its .ends line
+.subckt tc_no_ends A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u

@@ -1,0 +1,13 @@
+cell = "tc_stack"
+inputs = ["A"]
+outputs = ["Y"]
+widest_finger = 1.12
+max_sites = 5
+
+[[pair]]
+devices = ["XMN1", "XMN2"]
+d = 0.43
+
+[[pair]]
+devices = ["XMP1", "XMP2"]
+d = 0.43

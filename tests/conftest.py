@@ -1,0 +1,64 @@
+"""Shared fixtures for the rhcells tests."""
+
+import contextlib
+import io
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as kdb
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT))
+
+# Deterministic counts for the test builds. They are far below the library's
+# defaults and only big enough for the small test cells to find a first solution.
+FIRST_LIMIT = 3.0
+IMPROVE_LIMIT = 0.1
+
+SESSION_CELLS = ["tc_inv", "tc_stack", "tc_narrow", "tc_tight", "tc_fill"]
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+          "Via1": (19, 0), "Metal2": (10, 0)}
+
+
+def run_build(out, names, cells_dir=CASES, first_limit=FIRST_LIMIT, improve_limit=IMPROVE_LIMIT):
+    from rhcells import build
+
+    stdout, stderr = io.StringIO(), io.StringIO()
+    argv = ["--cells-dir", str(cells_dir), "--out", str(out), "--jobs", "1",
+            "--first-limit", str(first_limit), "--improve-limit", str(improve_limit), *names]
+    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        code = build.main(argv)
+    return SimpleNamespace(out=Path(out), code=code, stdout=stdout.getvalue(), stderr=stderr.getvalue())
+
+
+def read_region(path, layer):
+    """Every shape of one layer in a GDS file, merged; klayout raises on a missing or garbled file."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: expected one top cell, found {len(tops)}")
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(tops[0].begin_shapes_rec(index)).merged()
+
+
+@pytest.fixture(scope="session")
+def builder():
+    return run_build
+
+
+@pytest.fixture(scope="session")
+def region():
+    return read_region
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """The small test cells, built once for the whole session."""
+    return run_build(tmp_path_factory.mktemp("session_build"), SESSION_CELLS)

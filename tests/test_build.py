@@ -1,0 +1,172 @@
+"""Build command behaviour on bad input, unsolved cells and damaged status files."""
+
+import dataclasses
+from concurrent.futures import Future
+from pathlib import Path
+
+import pytest
+
+from rhcells import build
+from rhcells.schematic import SchematicError, check_cell, read_recipe, read_schematic
+
+CASES = Path(__file__).parent / "cases"
+
+
+def views(out, name):
+    return [out / "gds" / f"{name}.gds", out / "gds" / f"{name}.solution.json", out / "lef" / f"{name}.lef"]
+
+
+class InlinePool:
+    """Stands in for the process pool so that a monkeypatched build_cell runs in this process."""
+
+    def __init__(self, max_workers=None):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def submit(self, function, *args):
+        future = Future()
+        future.set_result(function(*args))
+        return future
+
+
+# schematic errors
+
+@pytest.mark.parametrize("name, message", [
+    ("tc_bad_line", r"tc_bad_line\.spice:5: cannot read the line"),
+    ("tc_bad_model", r"tc_bad_model\.spice:3: unknown device model 'sg13_hv_nmos'"),
+    ("tc_no_ends", r"tc_no_ends\.spice: \.subckt tc_no_ends has no \.ends"),
+    ("tc_no_vdd", r"tc_no_vdd\.spice: tc_no_vdd has no port VDD"),
+])
+def test_bad_schematic_is_named(name, message):
+    with pytest.raises(SchematicError, match=message):
+        read_schematic(CASES / f"{name}.spice", name)
+
+
+@pytest.mark.parametrize("name, where", [
+    ("tc_bad_line", "tc_bad_line.spice:5"),
+    ("tc_bad_model", "tc_bad_model.spice:3"),
+    ("tc_no_ends", "tc_no_ends.spice"),
+    ("tc_no_vdd", "tc_no_vdd.spice"),
+    ("tc_bad_recipe", "tc_bad_recipe.toml"),
+])
+def test_bad_input_writes_no_views(builder, tmp_path, name, where):
+    # a stale view of the good cell must go as well
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "tc_fill.gds").write_bytes(b"stale")
+
+    result = builder(tmp_path, ["tc_fill", name])
+
+    assert result.code == 1
+    assert where in result.stderr
+    assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == []
+
+
+def test_garbled_continuation_is_named(tmp_path):
+    spice = tmp_path / "tc_plus.spice"
+    spice.write_text("* tc_plus\n+ w=0.74u\n.subckt tc_plus VDD VSS\n.ends\n")
+    with pytest.raises(SchematicError, match=r"tc_plus\.spice:2: continuation"):
+        read_schematic(spice)
+
+
+def test_fill_without_sites_is_rejected():
+    cell = read_schematic(CASES / "tc_fill.spice", "tc_fill")
+    recipe = read_recipe(CASES / "tc_fill.toml")
+    check_cell(cell, recipe)
+
+    with pytest.raises(SchematicError, match="needs sites"):
+        check_cell(cell, dataclasses.replace(recipe, sites=0))
+
+
+def test_device_wider_than_widest_finger_is_rejected():
+    cell = read_schematic(CASES / "tc_inv.spice", "tc_inv")
+    recipe = read_recipe(CASES / "tc_inv.toml")
+    check_cell(cell, recipe)
+
+    with pytest.raises(SchematicError, match="XMP is wider than the widest finger"):
+        check_cell(cell, dataclasses.replace(recipe, widest_finger=1.11))
+
+
+# cells that do not solve
+
+def test_cell_too_wide_for_its_recipe(built):
+    status = build.read_status(built.out / "gds" / "tc_tight.status")
+
+    assert built.code == 0
+    assert status["status"] == "INFEASIBLE"
+    assert status["sites"] == 3
+    assert "tc_tight (INFEASIBLE)" in built.stdout
+    assert not any(path.exists() for path in views(built.out, "tc_tight"))
+
+
+def test_unsolved_cell_gets_status_and_no_views(builder, tmp_path):
+    result = builder(tmp_path, ["tc_inv", "tc_fill"], first_limit=1e-6)
+    status = build.read_status(tmp_path / "gds" / "tc_inv.status")
+
+    assert result.code == 0
+    assert status["status"] == "UNKNOWN"
+    assert "tc_inv (UNKNOWN)" in result.stdout
+    assert not any(path.exists() for path in views(tmp_path, "tc_inv"))
+
+    assert build.read_status(tmp_path / "gds" / "tc_fill.status")["status"] == "OPTIMAL"
+    assert all(path.exists() for path in views(tmp_path, "tc_fill"))
+    assert (tmp_path / "lef" / "rh_site.lef").exists()
+
+
+# status files
+
+@pytest.mark.parametrize("damage", [None, "garble", "remove"])
+def test_garbled_status_fails_build(monkeypatch, builder, tmp_path, damage):
+    real_build_cell = build.build_cell
+
+    def damaged(name, cells_dir, out, first_limit, improve_limit):
+        result = real_build_cell(name, cells_dir, out, first_limit, improve_limit)
+        status = out / "gds" / f"{name}.status"
+        if damage == "garble":
+            status.write_text('cell = "tc_fill"\nstatus = OPTIMAL\n')
+        elif damage == "remove":
+            status.unlink()
+        return result
+
+    monkeypatch.setattr(build, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(build, "build_cell", damaged)
+    result = builder(tmp_path, ["tc_fill"])
+
+    if damage is None:
+        assert result.code == 0
+        assert result.stderr == ""
+    else:
+        assert result.code == 1
+        assert "tc_fill.status" in result.stderr
+
+
+GOOD_STATUS = 'cell = "tc_inv"\nstatus = "FEASIBLE"\nsites = 4\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    ('cell = "tc_inv"\nstatus = FEASIBLE\nsites = 4\n', "unreadable status"),
+    (b"\xff\xfe\x00status", "unreadable status"),
+    ('cell = "tc_inv"\nstatus = "FEASIBLE"\n', "status has no sites"),
+    ('cell = "tc_inv"\nstatus = "DONE"\nsites = 4\n', "unknown status 'DONE'"),
+])
+def test_read_status_rejects_damage(tmp_path, text, message):
+    path = tmp_path / "tc_inv.status"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text)
+    with pytest.raises(build.BuildError, match=message):
+        build.read_status(path)
+
+
+def test_read_status(tmp_path):
+    path = tmp_path / "tc_inv.status"
+    with pytest.raises(build.BuildError, match="no status file"):
+        build.read_status(path)
+
+    path.write_text(GOOD_STATUS)
+    assert build.read_status(path) == {"cell": "tc_inv", "status": "FEASIBLE", "sites": 4}
