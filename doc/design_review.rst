@@ -35,7 +35,7 @@ row of the pending list that stands for it.
    * - On 2 cores the planned stages added up to 74 minutes. Cutting the solver count or the bisection steps on small machines changes the flip-flop's LEF and moves setup and hold by 0.7 to 12 ps, while the rebuilt check allows 0.5 ps.
      - high
      - The budget is set for 2 cores at 51 minutes, with one configuration for every machine. A stage that grows is cut in its own work, the same on every machine.
-     - ``.ci/run`` prints every stage's time. The timed run on two cores (``taskset -c 0,1``) and the comparison of views built on 2 and 8 cores come with the characterisation and block stages and have not been run yet.
+     - ``.ci/run`` prints every stage's time. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 4 min 22 s for this release, and its rebuilt check found the LEF built there equal to the committed LEF built on 8 cores. The characterisation and block stages are not built yet, so the 2-core budget for the whole flow has not been run.
    * - Characterisation needs about four times its budget. One deck per point gives about 8,300 decks at tt and ss, or 179 core-minutes against a 10-minute stage on 8 cores. Loading the models dominates short runs (a 2.5 ns transient of the extracted flip-flop took 0.95 s).
      - high
      - One deck per job loads the models once and steps its points with alter and reset. Setup and hold searches start from the result at the neighbouring slew and take a fixed number of steps.

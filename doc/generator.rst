@@ -146,6 +146,10 @@ LEF for every cell.
      - 41 %
      - 82 s
 
+A run of ``.ci/run`` on a clean clone restricted to two cores (``taskset -c 0,1``) built the same
+layouts, which its rebuilt check confirmed on the LEF, in 87 s of CPU for rh_inv_rsr_1 and 83 s for
+rh_inv_stack_1.
+
 The kit's sg13g2_inv_1 is 1.44 x 3.78 um (5.44 um2). Our stacked inverter takes 9.68 um2 and the RSR
 inverter 12.10 um2, because each holds four devices on a taller row with both guard bars. Both cells
 take longer than the one CPU minute we aimed for. Most of it goes to the improvement step, and neither
