@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from . import template as tp
-from .model import ROWS
+from .model import ROWS, VIA_PAD
 from .rules import value
 from .schematic import SUPPLIES
 
@@ -18,8 +18,8 @@ GATE_HALF = value("Gat.a") // 2
 WIRE_HALF = value("M1.a") // 2
 STRIP_CAP = CONTACT_HALF + value("M1.c1")
 VIA_HALF = value("V1.a") // 2
-VIA_PAD = (145, 105)
 METAL2_HALF = value("M2.a") // 2
+# a two-node Metal2 piece is then 0.73 um long, just over M2.d at 0.20 um wide
 METAL2_CAP = 155
 ACTIV_BEYOND_CONTACT = CONTACT_HALF + value("Cnt.c")
 

@@ -26,15 +26,28 @@ WEIGHT_VIA = 100
 ROWS = tp.TRACK_ROWS
 GAP_LOW = ROWS.index(2100)
 GAP_HIGH = ROWS.index(2520)
-M1_REACH = 4          # nodes of other nets within this many columns violate M1.b
-M1_CLEAR = 3          # first column a Metal1 node may use, from either cell side
-CONTACT_CLEAR = 4     # first column a diffusion contact may use, from either cell side
-BAND_SPACE = 8        # poly of other nets, in 40 nm steps (Gat.b)
-BAND_CONTACT = 3      # poly around a gate contact, in 40 nm steps (Cnt.d)
-ACCESS_HALF = 2       # Metal1 columns either side of a pin's Via1 access point
-VIA_HALF = 3          # the same for a Via1 inside a route, so the Metal1 meets M1.d
-PAD_NOTCH = (3, 4, 5) # a Via1 pad overhangs its wire by 25 nm; verticals this far beside it leave a notch
-CAP_NOTCH = (3, 4)    # the same for the 50 nm end cap of a contact strip
+
+def _steps(length, step):
+    return -(-length // step)
+
+
+# rule distances in grid steps; columns are 80 nm, band steps 40 nm
+M1_REACH = _steps(value("M1.a") + value("M1.b"), tp.X_STEP) - 1                      # other nets' nodes this close break M1.b
+M1_CLEAR = _steps((value("M1.a") + value("M1.b")) // 2, tp.X_STEP)                    # first Metal1 column from a cell side
+CONTACT_CLEAR = _steps(value("Cnt.a") // 2 + value("Cnt.c") + value("Act.b") // 2, tp.X_STEP)
+BAND_SPACE = _steps(value("Gat.a") + value("Gat.b"), tp.X_STEP // 2)                  # other nets' poly in the band
+BAND_CONTACT = _steps(value("Cnt.a") // 2 + value("Cnt.d") - value("Gat.a") // 2, tp.X_STEP // 2)
+VIA_PAD = (value("V1.a") // 2 + value("V1.c1"), value("V1.a") // 2 + value("V1.c"))  # Metal1 under a Via1, half sizes
+
+# A pin's Via1 lands on five Metal1 nodes of its net, which leaves the router room around the pad.
+ACCESS_HALF = 2
+# A Via1 inside a route lands on enough Metal1 to meet M1.d on its own.
+VIA_HALF = next(half for half in range(1, 10)
+                if (2 * half * tp.X_STEP + value("M1.a")) * value("M1.a") >= value("M1.d"))
+# The Via1 pad overhangs a 0.16 um wire by 25 nm, and a contact strip's end cap by 50 nm. A same-net
+# vertical wire this many columns beside either leaves a notch under M1.b.
+PAD_NOTCH = tuple(k for k in range(1, 10) if 0 < k * tp.X_STEP - VIA_PAD[0] - value("M1.a") // 2 < value("M1.b"))
+CAP_NOTCH = tuple(k for k in range(1, 10) if 0 < k * tp.X_STEP - value("M1.a") < value("M1.b"))
 
 
 class ModelError(ValueError):
