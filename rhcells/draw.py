@@ -17,7 +17,7 @@ CONTACT_HALF = value("Cnt.a") // 2
 GATE_HALF = value("Gat.a") // 2
 WIRE_HALF = value("M1.a") // 2
 STRIP_CAP = CONTACT_HALF + value("M1.c1")
-VIA_HALF = value("V1.a") // 2
+CUT_HALF = value("V1.a") // 2
 METAL2_HALF = value("M2.a") // 2
 # a two-node Metal2 piece is then 0.73 um long, just over M2.d at 0.20 um wide
 METAL2_CAP = 155
@@ -133,7 +133,7 @@ class Drawing:
             self.wire(net, box(x - VIA_PAD[0], y - VIA_PAD[1], x + VIA_PAD[0], y + VIA_PAD[1]))
         for column, row, net in solution.vias:
             x, y = tp.X_STEP * column, ROWS[row]
-            self.add("Via1", box(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF))
+            self.add("Via1", box(x - CUT_HALF, y - CUT_HALF, x + CUT_HALF, y + CUT_HALF))
             self.wire(net, box(x - VIA_PAD[0], y - VIA_PAD[1], x + VIA_PAD[0], y + VIA_PAD[1]))
         for (column, row), net in solution.metal2.items():
             x, y = tp.X_STEP * column, ROWS[row]

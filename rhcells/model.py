@@ -457,7 +457,7 @@ class CellModel:
                 self.gate_contact[(column, net)] = contact
                 self.edges[net].append((self.band_id[2 * column], self.node_id[(column, GAP_LOW)], contact))
         # Cnt.b between gate contacts
-        reach = -(-(value("Cnt.a") + value("Cnt.b")) // tp.X_STEP)
+        reach = _steps(value("Cnt.a") + value("Cnt.b"), tp.X_STEP)
         for column in self.m1_columns:
             window = [literal for (other, net), literal in self.gate_contact.items() if column <= other < column + reach]
             if len(window) > 1:
@@ -787,4 +787,4 @@ def minimum_sites(cell, recipe):
         if count:
             span = 3 + CONTACT_CLEAR + (count - 1) * plain_pitch() + 4 + CONTACT_CLEAR
             longest = max(longest, span)
-    return max(1, -(-longest * tp.X_STEP // tp.SITE_WIDTH))
+    return max(1, _steps(longest * tp.X_STEP, tp.SITE_WIDTH))
