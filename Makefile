@@ -4,9 +4,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS ?=
 
-.PHONY: all venv cells redraw views test signoff check clean
+.PHONY: all venv cells extract characterise redraw views test signoff check clean
 
-all: cells
+all: characterise
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,13 +18,22 @@ venv: $(VENV)/done
 cells: venv
 	@start=$$(date +%s); $(PY) -m rhcells.build $(CELLS); status=$$?; echo "stage generate cells: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# netlists with parasitics, from signoff itself, so that we characterise what it simulates
+extract: cells
+	@start=$$(date +%s); signoff extract signoff/central.toml $(CELLS); status=$$?; echo "stage extract: $$(( $$(date +%s) - start )) s"; exit $$status
+
+characterise: extract
+	@start=$$(date +%s); $(PY) -m rhcells.characterise $(CELLS); status=$$?; echo "stage characterise: $$(( $$(date +%s) - start )) s"; exit $$status
+
 redraw: venv
 	$(PY) -m rhcells.build --redraw $(CELLS)
 
 # committed copies of the abstracts; the rebuilt check compares a fresh build with these
-views: cells
-	mkdir -p views/lef
+views: characterise
+	mkdir -p views/lef views/lib views/verilog
 	cp build/lef/*.lef views/lef/
+	cp build/lib/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
 
 # each stage prints its own time for the CI log
 test: venv
@@ -33,7 +42,7 @@ test: venv
 signoff:
 	@start=$$(date +%s); signoff run signoff/central.toml; status=$$?; echo "stage sign-off: $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: test cells signoff
+check: test characterise signoff
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extracted
+	rm -rf build/gds build/lef build/lib build/verilog build/characterise build/signoff build/extracted

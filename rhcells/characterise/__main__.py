@@ -1,0 +1,115 @@
+"""Command line: python -m rhcells.characterise [CELL ...]"""
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import CharacteriseError
+from .deck import build_job
+from .liberty import library_name, library_text, write_library
+from .run import figures, run_deck
+from .setup import cell_info, read_corners, workers
+from .verilog import verilog_text, write_verilog
+from ..build import BuildError, SOLVED, cell_names, read_status
+
+VERILOG_NAME = "rh_sg13g2.v"
+
+
+def run_job(job, folder, pdk_root):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(job.lines))
+    values, cpu = run_deck(deck, folder, pdk_root)
+    result = figures(job, values, deck)
+    result.cpu_seconds = cpu
+    return result
+
+
+def solved_cells(cells_dir, out):
+    names, unsolved = [], []
+    for name in cell_names(cells_dir):
+        status = read_status(Path(out) / "gds" / f"{name}.status")
+        (names if status["status"] in SOLVED else unsolved).append(name)
+    return names, unsolved
+
+
+def characterise(names, cells_dir, out, limits, pdk_root, jobs):
+    out = Path(out)
+    corners = read_corners(limits)
+    typical = [corner for corner in corners if corner.process == "tt"]
+    if len(typical) != 1:
+        raise CharacteriseError(f"{limits}: needs exactly one tt corner for the Verilog, has {len(typical)}")
+    cells = [cell_info(name, cells_dir, out / "lef", out / "extracted") for name in names]
+    work = [(build_job(cell, corner, pdk_root), out / "characterise" / corner.name / cell.name)
+            for corner in corners for cell in cells if cell.has_logic]
+
+    # a stale view must not survive a failed run
+    for corner in corners:
+        (out / "lib" / f"{library_name(corner)}.lib").unlink(missing_ok=True)
+    (out / "verilog" / VERILOG_NAME).unlink(missing_ok=True)
+
+    results, failures = {}, []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [(job, pool.submit(run_job, job, folder, pdk_root)) for job, folder in work]
+        for job, future in futures:
+            try:
+                result = future.result()
+            except CharacteriseError as error:
+                failures.append((job.corner.name, str(error)))
+                continue
+            results[(job.corner.name, job.cell.name)] = result
+            print(f"{job.cell.name} at {job.corner.name}: {len(job.windows) // 2} transients, "
+                  f"{result.cpu_seconds:.1f} s CPU", flush=True)
+
+    failed_corners = {corner for corner, _ in failures}
+    for corner, message in failures:
+        print(f"error: {message}", file=sys.stderr)
+    for corner in corners:
+        if corner.name in failed_corners:
+            print(f"error: no Liberty for {corner.name}", file=sys.stderr)
+            continue
+        figures_by_cell = {name: result for (corner_name, name), result in results.items() if corner_name == corner.name}
+        path = out / "lib" / f"{library_name(corner)}.lib"
+        write_library(path, library_text(corner, cells, figures_by_cell))
+        print(f"wrote {path}")
+    if typical[0].name in failed_corners:
+        return 1
+    path = out / "verilog" / VERILOG_NAME
+    write_verilog(path, verilog_text(out / "lib" / f"{library_name(typical[0])}.lib", cells))
+    print(f"wrote {path}")
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rhcells.characterise")
+    parser.add_argument("cells", nargs="*", help="cells to characterise (default: every solved cell of cells/)")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--limits", default="signoff/central.limits.toml", help="the locked file that names the corners")
+    parser.add_argument("--jobs", type=int, default=workers())
+    args = parser.parse_args(argv)
+
+    start = time.time()
+    pdk_root = os.environ.get("PDK_ROOT")
+    try:
+        if not pdk_root:
+            raise CharacteriseError("PDK_ROOT is not set")
+        names = args.cells
+        if not names:
+            names, unsolved = solved_cells(args.cells_dir, args.out)
+            if unsolved:
+                print(f"unsolved, not characterised: {', '.join(unsolved)}")
+        code = characterise(names, args.cells_dir, args.out, args.limits, pdk_root, max(1, args.jobs))
+    except (CharacteriseError, BuildError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        code = 1
+    print(f"characterisation: {time.time() - start:.0f} s wall")
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())
