@@ -140,18 +140,34 @@ budget are sized for the real device count, and the cell stays pending
 Area and timing
 ---------------
 
-The areas below are the lvs figures (CELL.area_um2) of one run of
-``signoff run signoff/central.toml`` on the cells of this release, set beside
-the kit's sg13g2_inv_1 from its LEF. Delays, pin capacitance and leakage come
-with characterisation, which is not built yet.
+The table sets our inverters beside the kit's sg13g2_inv_1 at the typical
+corner (tt, 1.2 V, 25 C). Our figures come from one run of ``make
+characterise`` on the extracted netlists of this release, read by ``python -m
+rhcells.characterise.compare``, and the kit's from its own
+``sg13g2_stdcell_typ_1p20V_25C.lib`` read by the same command. Our areas agree
+with the lvs figure (CELL.area_um2) of ``signoff run signoff/central.toml`` on
+the same build. The fanout-of-4 delay is the mean of rise and fall into four
+times the cell's own input capacitance, at the input slew that a chain of such
+stages settles to.
 
-===============  ==============  ===========
-Cell             Size (um)       Area (um2)
-===============  ==============  ===========
-rh_inv_stack_1   1.92 x 5.04     9.68
-rh_inv_rsr_1     2.40 x 5.04     12.10
-sg13g2_inv_1     1.44 x 3.78     5.44
-===============  ==============  ===========
+===============  ===========  ==========  =========  ========  =============  ============
+Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
+===============  ===========  ==========  =========  ========  =============  ============
+rh_inv_stack_1   1.92 x 5.04  9.68        191 ps     151 ps    5.02 fF        51.7 pW
+rh_inv_rsr_1     2.40 x 5.04  12.10       267 ps     206 ps    7.02 fF        80.6 pW
+sg13g2_inv_1     1.44 x 3.78  5.44        61 ps      53 ps     2.87 fF        63.0 pW
+===============  ===========  ==========  =========  ========  =============  ============
+
+Each of our inverters has two devices in series on each side and twice the
+gate area of inv_1 on its input, so a fanout-of-4 stage is about three times
+slower. The RSR inverter is another 40 % slower than the stacked one and has
+40 % more input capacitance. We have not split that difference by cause. The
+likely ones are the contacted mid diffusion and its Metal1, which the stacked
+inverter leaves out, and the full-swing mid node, which adds Miller charge
+through the gate overlap of all four devices. Our leakage is the power of
+every source, the input's gate current included. The kit's Liberty does not
+say how its leakage was taken, so that column compares orders of magnitude
+only.
 
 The solver proved four sites infeasible for the RSR inverter, whose mid net
 must also cross the gap between the wells, where A has its gate contact.

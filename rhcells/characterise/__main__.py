@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import CharacteriseError
 from .deck import build_job
-from .liberty import library_name, library_text, write_library
+from .liberty import LIBRARY_PREFIX, library_name, library_text, write_library
 from .run import figures, run_deck
 from .setup import cell_info, read_corners, workers
 from .verilog import verilog_text, write_verilog
@@ -38,7 +38,12 @@ def solved_cells(cells_dir, out):
 
 
 def characterise(names, cells_dir, out, limits, pdk_root, jobs):
+    # a stale view must not survive a failed run, whatever stops it
     out = Path(out)
+    for path in (out / "lib").glob(f"{LIBRARY_PREFIX}*.lib"):
+        path.unlink()
+    (out / "verilog" / VERILOG_NAME).unlink(missing_ok=True)
+
     corners = read_corners(limits)
     typical = [corner for corner in corners if corner.process == "tt"]
     if len(typical) != 1:
@@ -46,11 +51,6 @@ def characterise(names, cells_dir, out, limits, pdk_root, jobs):
     cells = [cell_info(name, cells_dir, out / "lef", out / "extracted") for name in names]
     work = [(build_job(cell, corner, pdk_root), out / "characterise" / corner.name / cell.name)
             for corner in corners for cell in cells if cell.has_logic]
-
-    # a stale view must not survive a failed run
-    for corner in corners:
-        (out / "lib" / f"{library_name(corner)}.lib").unlink(missing_ok=True)
-    (out / "verilog" / VERILOG_NAME).unlink(missing_ok=True)
 
     results, failures = {}, []
     with ProcessPoolExecutor(max_workers=jobs) as pool:

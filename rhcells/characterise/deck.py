@@ -77,6 +77,14 @@ def window_length(slew_ns, load_pf):
     return ramp + SETTLE_NS + SETTLE_OHMS * load_pf * 1e-3
 
 
+def time_step(slew_ns, load_pf):
+    """Largest time step of a transient, in ns."""
+    # A light load gives a fast output edge even under a slow ramp, and ngspice's own step control
+    # let those slews come out 2 to 5 ps long, so the step shrinks with the load as well.
+    ramp = slew_ns / (SLEW_UPPER - SLEW_LOWER)
+    return min(ramp / 5, 0.02, 0.002 + 0.1 * load_pf)
+
+
 def build_job(cell, corner, pdk_root):
     if not cell.has_logic:
         raise CharacteriseError(f"{cell.name} has no outputs to characterise")
@@ -133,7 +141,7 @@ def build_job(cell, corner, pdk_root):
                 stop = t2 + length
                 # the run goes a little past the last window, so that its end is inside the data
                 run_to = stop + 0.01
-                step = min(ramp / 5, 0.02)
+                step = time_step(slew, load)
                 lines += [f"alterparam p_load={_number(load)}p", f"alterparam p_t1={_number(t1)}n",
                           f"alterparam p_t1r={_number(t1 + ramp)}n", f"alterparam p_t2={_number(t2)}n",
                           f"alterparam p_t2r={_number(t2 + ramp)}n", "reset",

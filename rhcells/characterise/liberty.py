@@ -13,8 +13,11 @@ POWER_TEMPLATE = "energy_7x7"
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
+LIBRARY_PREFIX = "rh_sg13g2_"
+
+
 def library_name(corner):
-    return f"rh_sg13g2_{corner.name}"
+    return f"{LIBRARY_PREFIX}{corner.name}"
 
 
 def _number(value):

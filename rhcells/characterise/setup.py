@@ -11,9 +11,9 @@ from .logic import Function
 from ..schematic import SUPPLIES, SchematicError, read_recipe, read_schematic
 
 # Index grid of every table, 20 to 80 % input slew in ns and output load in pF. A _1 cell of
-# ours has about 7 fF per input, so 0.16 pF is a fanout of about 20 with its wire, and our
-# weakest output reaches about 1.5 ns of slew there.
-SLEWS_NS = (0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
+# ours has 5 to 7 fF per input, so 0.16 pF is a fanout of about 20 with its wire, and our
+# weakest output reaches about 2.0 ns of slew there at ss.
+SLEWS_NS = (0.02, 0.05, 0.1, 0.2, 0.45, 1.0, 2.2)
 LOADS_PF = (0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16)
 
 # point of the grid whose input capacitance is reported, and whose delays go into the Verilog

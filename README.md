@@ -7,8 +7,8 @@ FD-SOI to bulk on our own 5.04 um row. Every cell is placed and routed inside by
 model (OR-Tools) and drawn with klayout.db.
 
 This release holds the row template, the generator, the RSR and plain stacked inverters
-(rh_inv_rsr_1, rh_inv_stack_1) and the fill cells (rh_fill_1, _2, _4, _8). What is not met yet is
-listed in signoff/pending.
+(rh_inv_rsr_1, rh_inv_stack_1) and the fill cells (rh_fill_1, _2, _4, _8), with their LEF, Liberty
+at typ_1p20V_25C and slow_1p08V_125C, and Verilog. What is not met yet is listed in signoff/pending.
 
 ## Commands
 
@@ -16,11 +16,11 @@ Both commands do all of their own set-up on a fresh machine, from the project's 
 
 | command | what it does |
 |---|---|
-| `make` | creates a virtual environment under build/venv with the pinned packages of requirements.txt, then builds every cell from cells/ into build/gds and build/lef |
-| `make check` | runs the unit tests, builds every cell from source and runs `signoff run signoff/central.toml` |
+| `make` | creates a virtual environment under build/venv with the pinned packages of requirements.txt, builds every cell from cells/ into build/gds and build/lef, extracts them with `signoff extract` and characterises them into build/lib and build/verilog |
+| `make check` | runs the unit tests, builds and characterises every cell from source and runs `signoff run signoff/central.toml` |
 
-`make views` copies the built LEF into views/lef, where it is committed. `make redraw` draws the
-cells again from their saved solutions without solving.
+`make views` copies the built LEF, Liberty and Verilog into views/, where they are committed. `make
+redraw` draws the cells again from their saved solutions without solving.
 
 ## Tools the project needs
 
@@ -28,16 +28,18 @@ cells again from their saved solutions without solving.
   and builds nothing. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed
   off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - Python 3.11 with the venv module, and the IHP SG13G2 PDK under $PDK_ROOT.
+- ngspice with OSDI support (version 45 is on our machines), run with PDK=ihp-sg13g2 by the
+  characteriser.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| rhcells/ | the Python package: rules, template, schematic reader, model, drawing, LEF writer, build |
+| rhcells/ | the Python package: rules, template, schematic reader, model, drawing, LEF writer, build, and rhcells/characterise (ngspice decks, Liberty and Verilog writers) |
 | cells/ | hand-written schematics (CELL.spice) and recipes (CELL.toml) |
-| views/lef/ | committed LEF abstracts, written by the generator |
+| views/ | committed LEF abstracts (views/lef), Liberty (views/lib) and Verilog (views/verilog), all generated |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | template, generator, cells and the design review |
+| doc/ | template, generator, characterisation, cells and the design review |
 | tests/ | unit tests, our own inputs in tests/cases, the planted faults in tests/faults |
 
 CI runs `.ci/run`, which installs what is missing and then calls `make check`.
