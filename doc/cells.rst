@@ -153,15 +153,15 @@ stages settles to.
 ===============  ===========  ==========  =========  ========  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  ============
-rh_inv_stack_1   1.92 x 5.04  9.68        191 ps     151 ps    5.02 fF        51.7 pW
-rh_inv_rsr_1     2.40 x 5.04  12.10       267 ps     206 ps    7.02 fF        80.6 pW
+rh_inv_stack_1   1.92 x 5.04  9.68        191 ps     150 ps    5.02 fF        51.7 pW
+rh_inv_rsr_1     2.40 x 5.04  12.10       264 ps     202 ps    6.94 fF        80.6 pW
 sg13g2_inv_1     1.44 x 3.78  5.44        61 ps      53 ps     2.87 fF        63.0 pW
 ===============  ===========  ==========  =========  ========  =============  ============
 
 Each of our inverters has two devices in series on each side and twice the
 gate area of inv_1 on its input, so a fanout-of-4 stage is about three times
-slower. The RSR inverter is another 40 % slower than the stacked one and has
-40 % more input capacitance. We have not split that difference by cause. The
+slower. The RSR inverter is another 38 % slower than the stacked one and has
+38 % more input capacitance. We have not split that difference by cause. The
 likely ones are the contacted mid diffusion and its Metal1, which the stacked
 inverter leaves out, and the full-swing mid node, which adds Miller charge
 through the gate overlap of all four devices. Our leakage is the power of

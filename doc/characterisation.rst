@@ -141,10 +141,29 @@ figure with a hand calculation or a second simulation
 an ideal-switch inverter whose delays, slews and energy follow from its
 resistors and capacitors (``tests/test_characterise.py``).
 
+Known limits
+------------
+
+Leakage is the power of every source, so it includes the gate tunnelling
+current of the devices that are on. With A low, the two on PMOS devices of
+either inverter tunnel about 42 pW at tt, more than one 0.74 um NMOS leaks
+when off (19.5 pW). The stacked inverter's total leakage in that state
+(47 pW) is therefore above that of one NMOS device, although its off stack
+leaks only 4.8 pW. ``tests/test_hand_checks.py`` keeps the total-leakage
+comparison as a listed miss and compares the off networks instead.
+
+The uncontacted mid nodes of the stacked inverter float. After the output
+rises, nmid is left near -0.24 V and recovers through MN2, which keeps drawing
+a little current from VDD after the window has ended. The stacked inverter's
+rise_power at slew 0.2 ns and load 0.02 pF is 6.92 fJ in its 2.23 ns window,
+7.04 fJ over 10 ns and 7.17 fJ over 50 ns at tt (second simulation of
+``tests/test_hand_checks.py``'s kind, run once while the tests were written).
+The leakage of that cell is taken at the DC state of those nodes.
+
 Run time
 --------
 
 One run of ``make characterise`` on this release, on an 8-core machine, took
-5 to 7 s of ngspice CPU time for each cell and corner (49 transients each) and
-6 s of wall time in all. The architecture allows 36 CPU minutes for the whole
-library at tt and ss.
+11 to 12 s of ngspice CPU time for each cell and corner (49 transients each)
+and 12 s of wall time in all. The architecture allows 36 CPU minutes for the
+whole library at tt and ss.

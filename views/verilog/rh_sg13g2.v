@@ -29,7 +29,7 @@ module rh_inv_rsr_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2422, 0.2061);
+    (A => Y) = (0.2423, 0.2062);
   endspecify
 endmodule
 `endcelldefine
@@ -40,7 +40,7 @@ module rh_inv_stack_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2298, 0.1975);
+    (A => Y) = (0.2299, 0.1977);
   endspecify
 endmodule
 `endcelldefine
