@@ -14,11 +14,10 @@ from types import SimpleNamespace
 import pytest
 
 import rhcells.characterise.__main__ as command
-from rhcells.characterise import CharacteriseError
+from rhcells.characterise import CharacteriseError, write_whole
 from rhcells.characterise import verilog as verilog_module
 from rhcells.characterise.deck import SETTLED_SHARE, build_job, expected_keys, window_length
-from rhcells.characterise.liberty import (Group, interpolate, library_name, library_text, read_library, table_values,
-                                          write_library)
+from rhcells.characterise.liberty import Group, interpolate, library_name, library_text, read_library, table_values
 from rhcells.characterise.logic import Function
 from rhcells.characterise.run import Figures, figures, parse_output
 from rhcells.characterise.setup import (LOADS_PF, SLEW_LOWER, SLEW_UPPER, SLEWS_NS, CellInfo, cell_info,
@@ -539,7 +538,7 @@ def test_own_liberty_reads_back(tmp_path, typical):
     fill = CellInfo("tc_fill", ["VDD", "VSS"], [], [], {}, 0.48, 5.04)
     tables = known_tables()
     path = tmp_path / f"{library_name(typical)}.lib"
-    write_library(path, written_library(typical, [inverter, fill], tables))
+    write_whole(path, written_library(typical, [inverter, fill], tables))
 
     library = read_library(path)
     assert library.args == [library_name(typical)]
@@ -593,7 +592,7 @@ def test_verilog_delays_from_liberty(tmp_path, typical, monkeypatch, point):
     inverter = logic_cell("tc_switch_inv", {"Y": "!A"}, ["A"])
     tables = known_tables()
     path = tmp_path / "typ.lib"
-    write_library(path, written_library(typical, [inverter], tables))
+    write_whole(path, written_library(typical, [inverter], tables))
 
     text = verilog_text(path, [inverter])
     assert "module tc_switch_inv (A, Y);" in text

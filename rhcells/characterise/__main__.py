@@ -7,12 +7,12 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import CharacteriseError
+from . import CharacteriseError, write_whole
 from .deck import build_job
-from .liberty import LIBRARY_PREFIX, library_name, library_text, write_library
+from .liberty import LIBRARY_PREFIX, library_name, library_text
 from .run import figures, run_deck
 from .setup import cell_info, read_corners, workers
-from .verilog import verilog_text, write_verilog
+from .verilog import verilog_text
 from ..build import BuildError, SOLVED, cell_names, read_status
 
 VERILOG_NAME = "rh_sg13g2.v"
@@ -74,12 +74,12 @@ def characterise(names, cells_dir, out, limits, pdk_root, jobs):
             continue
         figures_by_cell = {name: result for (corner_name, name), result in results.items() if corner_name == corner.name}
         path = out / "lib" / f"{library_name(corner)}.lib"
-        write_library(path, library_text(corner, cells, figures_by_cell))
+        write_whole(path, library_text(corner, cells, figures_by_cell))
         print(f"wrote {path}")
     if typical[0].name in failed_corners:
         return 1
     path = out / "verilog" / VERILOG_NAME
-    write_verilog(path, verilog_text(out / "lib" / f"{library_name(typical[0])}.lib", cells))
+    write_whole(path, verilog_text(out / "lib" / f"{library_name(typical[0])}.lib", cells))
     print(f"wrote {path}")
     return 1 if failures else 0
 

@@ -128,14 +128,6 @@ def _cell_lines(cell, figures):
     return lines
 
 
-def write_library(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".lib.part")
-    temporary.write_text(text)
-    temporary.replace(path)
-
-
 # reader
 
 @dataclass

@@ -1,7 +1,5 @@
 """Verilog models whose specify delays are read from the typical Liberty."""
 
-from pathlib import Path
-
 from . import CharacteriseError
 from .liberty import GENERATOR, read_library, table_values
 from .logic import Function
@@ -42,11 +40,3 @@ def verilog_text(liberty_path, cells):
             lines += ["  specify", *arcs, "  endspecify"]
         lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
-
-
-def write_verilog(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".v.part")
-    temporary.write_text(text)
-    temporary.replace(path)
