@@ -163,7 +163,8 @@ The leakage of that cell is taken at the DC state of those nodes.
 Run time
 --------
 
-One run of ``make characterise`` on this release, on an 8-core machine, took
-11 to 12 s of ngspice CPU time for each cell and corner (49 transients each)
-and 12 s of wall time in all. The architecture allows 36 CPU minutes for the
-whole library at tt and ss.
+``.ci/run`` on a clean clone, restricted to two cores with ``taskset -c 0,1``,
+took 10 to 11 s of ngspice CPU time for each cell and corner (49 transients
+each) and 24 s for the whole characterisation stage. The Liberty files built
+with 2 and with 8 workers were equal byte for byte. The architecture allows 36
+CPU minutes for the whole library at tt and ss.

@@ -39,7 +39,7 @@ row of the pending list that stands for it.
    * - Characterisation needs about four times its budget. One deck per point gives about 8,300 decks at tt and ss, or 179 core-minutes against a 10-minute stage on 8 cores. Loading the models dominates short runs (a 2.5 ns transient of the extracted flip-flop took 0.95 s).
      - high
      - One deck per job loads the models once and steps its points with alter and reset. Setup and hold searches start from the result at the neighbouring slew and take a fixed number of steps.
-     - Comes with the characteriser, which is not built yet. A unit test counts jobs and model loads, and a characterisation is timed on two cores.
+     - ``tests/test_characterise.py::test_central_set_jobs_and_model_loads`` counts four jobs for the central set, each one deck that loads the models once and runs 49 transients. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` characterised both inverters at tt and ss in 24 s (43 s of ngspice CPU time), and the Liberty built there on 2 workers was equal byte for byte to one built on 8.
    * - The budget had no line for the hardening study, which runs in every CI run. About 9,400 runs for the study cells at two corners (over 200 core-minutes), and the two-node stage had no bound.
      - high
      - One deck per search, stepping the charge with alterparam and reset. The sign-off rows hold at tt with the reason written, and the two-node stage takes the two devices of each stack. ``make study`` runs ss and the two-node stage outside CI.
