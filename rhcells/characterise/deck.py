@@ -119,8 +119,6 @@ def build_job(cell, corner, pdk_root):
         lines += ["reset", "op", f"let leak_{number}_vdd = -i(vvdd)", f"print leak_{number}_vdd"]
         for pin, index in inputs.items():
             lines += [f"let leak_{number}_{index} = -i(v_{pin})", f"print leak_{number}_{index}"]
-    for index in inputs.values():
-        lines.append(f"alterparam p_dc{index}=0")
 
     # one transient for each setup and grid point: the input rises, then falls
     half = DELAY_THRESHOLD * vdd
@@ -130,6 +128,8 @@ def build_job(cell, corner, pdk_root):
                 low, high = 0.0, vdd
             else:
                 low = high = vdd * setup.side_state[pin]
+            # the DC value matches the start of the ramp, whichever one ngspice takes for the initial point
+            lines.append(f"alterparam p_dc{index}={_number(low)}")
             lines.append(f"alterparam p_lo{index}={_number(low)}")
             lines.append(f"alterparam p_hi{index}={_number(high)}")
         for i, slew in enumerate(SLEWS_NS):

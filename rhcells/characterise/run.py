@@ -23,9 +23,8 @@ class Figures:
     corner: str
     leakage: dict = field(default_factory=dict)       # when -> pW
     capacitance: dict = field(default_factory=dict)   # input -> (rise, fall) pF
-    tables: dict = field(default_factory=dict)        # (output, related) -> {kind: 7x7 list}
+    tables: dict = field(default_factory=dict)        # (output, related) -> {kind: 7x7 list}, energies included
     senses: dict = field(default_factory=dict)        # (output, related) -> sense
-    energy: dict = field(default_factory=dict)        # (output, related) -> {rise_power, fall_power}
     cpu_seconds: float = 0.0
 
 
