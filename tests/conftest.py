@@ -2,6 +2,7 @@
 
 import contextlib
 import io
+from concurrent.futures import Future
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -22,6 +23,24 @@ SESSION_CELLS = ["tc_inv", "tc_stack", "tc_narrow", "tc_tight", "tc_fill"]
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
           "Via1": (19, 0), "Metal2": (10, 0)}
+
+
+class InlinePool:
+    """Stands in for a process pool, running each submitted call at once in this process."""
+
+    def __init__(self, max_workers=None):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def submit(self, function, *args):
+        future = Future()
+        future.set_result(function(*args))
+        return future
 
 
 def run_build(out, names, cells_dir=CASES, first_limit=FIRST_LIMIT, improve_limit=IMPROVE_LIMIT):

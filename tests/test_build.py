@@ -1,10 +1,10 @@
 """Build command behaviour on bad input, unsolved cells and damaged status files."""
 
 import dataclasses
-from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
+from conftest import InlinePool
 
 from rhcells import build
 from rhcells.schematic import SchematicError, check_cell, read_recipe, read_schematic
@@ -14,24 +14,6 @@ CASES = Path(__file__).parent / "cases"
 
 def views(out, name):
     return [out / "gds" / f"{name}.gds", out / "gds" / f"{name}.solution.json", out / "lef" / f"{name}.lef"]
-
-
-class InlinePool:
-    """Stands in for the process pool so that a monkeypatched build_cell runs in this process."""
-
-    def __init__(self, max_workers=None):
-        pass
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        return False
-
-    def submit(self, function, *args):
-        future = Future()
-        future.set_result(function(*args))
-        return future
 
 
 # schematic errors

@@ -12,6 +12,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
+from conftest import InlinePool
 
 import rhcells.characterise.__main__ as command
 from rhcells.characterise import CharacteriseError, write_whole
@@ -623,16 +624,7 @@ def test_central_set_jobs_and_model_loads(tmp_path, monkeypatch, capsys):
 
     submitted = []
 
-    class RecordingPool:
-        def __init__(self, max_workers=None):
-            pass
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *exc):
-            return False
-
+    class RecordingPool(InlinePool):
         def submit(self, function, job, folder, root):
             submitted.append((job, folder))
             future = Future()
