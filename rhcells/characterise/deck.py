@@ -13,6 +13,7 @@ SETTLE_NS = 0.3
 # fails the job if that ever stops being true.
 SETTLE_OHMS = 80e3
 SETTLED_SHARE = 0.01
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 @dataclass(frozen=True)
@@ -45,10 +46,6 @@ class Job:
     leak_states: list
     windows: list = field(default_factory=list)
     lines: list = field(default_factory=list)
-
-    @property
-    def name(self):
-        return f"{self.cell.name}.{self.corner.name}"
 
 
 def arc_setups(cell):
@@ -154,7 +151,7 @@ def build_job(cell, corner, pdk_root):
                     lines += [f"meas tran e_{key} integ i(vvdd) from={_number(start)}n to={_number(end)}n",
                               f"meas tran q_{key} integ i(v_{setup.related}) from={_number(start)}n to={_number(end)}n"]
                     for output, edge_on_rise in setup.edges:
-                        out_edge = edge_on_rise if rising else ("fall" if edge_on_rise == "rise" else "rise")
+                        out_edge = edge_on_rise if rising else OPPOSITE[edge_on_rise]
                         first, second = (SLEW_LOWER, SLEW_UPPER) if out_edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
                         lines += [f"meas tran d_{key}_{output} trig v({setup.related}) val={_number(half)} {at} {edge}=1"
                                   f" targ v({output}) val={_number(half)} {at} {out_edge}=1",

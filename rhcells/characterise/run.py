@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import CharacteriseError
-from .deck import SETTLED_SHARE, expected_keys
+from .deck import OPPOSITE, SETTLED_SHARE, expected_keys
 from .logic import when
 from .setup import CAPACITANCE_POINT, LOADS_PF, SLEWS_NS
 
@@ -131,8 +131,6 @@ def figures(job, values, deck_path):
         result.capacitance[pin] = (mean(rise) * 1e12, mean(fall) * 1e12)
     return result
 
-
-OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 def mean(values):
