@@ -129,6 +129,172 @@ rise and fall delays of a path are the cell_rise and cell_fall entries of the
 typical Liberty at slew point 4 and load point 4 (0.2 ns and 0.02 pF), as the
 file's header says. Nothing in it is typed by hand.
 
+Three-state outputs
+-------------------
+
+A recipe marks an output as three-state with a ``[three_state]`` table that
+gives, for each such output, the Liberty condition under which it floats. The
+RSR tristate inverter has ``Z = "!A"`` under ``[function]`` and ``Z = "!EN"``
+under ``[three_state]``, so Z follows !A while EN is high and floats while EN
+is low. The Liberty follows the kit's sg13g2_einvn_2 and sg13g2_ebufn_2 in the
+typical kit Liberty, and the characteriser writes these groups on such a pin:
+
+======================  ===========  ==================  ======================================
+Group                   Related pin  Sense (tinv)        Tables
+======================  ===========  ==================  ======================================
+combinational           A            negative_unate      delays, slews and energy, with EN high
+three_state_enable      EN           positive_unate      cell_rise is Z to 1, cell_fall Z to 0
+three_state_disable     EN           negative_unate      cell_rise is 0 to Z, cell_fall 1 to Z
+======================  ===========  ==================  ======================================
+
+The pin also carries ``three_state``, and a ``capacitance`` with its
+``rise_capacitance`` and ``fall_capacitance`` measured with the driver off.
+The senses are those that OpenSTA derives from the condition, so an active-low
+enable such as the kit's TE_B gets the opposite pair. Leakage is written for
+every input state, as for any cell.
+
+Side states
+~~~~~~~~~~~
+
+The data arc is simulated only in the input states that keep the output
+driven, which for the tinv is EN high. An enable input is simulated in every
+state of the other inputs. For the tinv, A low gives the Z to 1 tables and A
+high the Z to 0 tables. Where several states give the same table, delays and
+slews take the slowest and energies the mean, as for any arc.
+
+Enable
+~~~~~~
+
+The enable delay runs from the 50 % crossing of EN to the 50 % crossing of Z,
+and the slew is Z's 20 to 80 % time, into the table's load. The output must
+start at the other rail, as signoff's arcs check starts it. Each three-state
+output therefore has a hold switch (1 Ω on, 1 PΩ off) to a source of its own.
+The switch is open in the operating point, so the output and the cell's inner
+nodes float to their DC state, closes at 5 ps to take the output to the other
+rail and opens again at 45 ps, before the ramp starts at 50 ps. The
+characteriser checks that the output is within 1 % of the other rail when the
+ramp starts. On the extracted tinv, Z creeps back towards its floating level
+at about 3 mV/ps once let go into 1 fF, so an earlier release at 25 ps left it
+13 mV (1.1 %) off the rail and failed that check. We first held the output from time zero, which put the tinv's
+floating inner nodes, probably nz between XMN2 and XMN3, in another DC state,
+and the enable rise delays came out about 4 ps above signoff's at the fastest
+slews. With the output floating in the operating point, the enable delays and
+slews of the table points that signoff picked agree with it within 0.8 % at
+both corners.
+
+An enable input can turn its driver on before it reaches 50 % itself. In the
+tinv, EN drives XMN3 directly, so with a 2.2 ns slew and a 1 fF load Z falls
+127 ps before EN crosses 50 % at tt. Enable and disable delays may therefore
+be negative, but not by more than half the input ramp, since an output that
+moved before its input did points to a broken measurement. A combinational
+delay must still be positive.
+
+Disable
+~~~~~~~
+
+A released output on a capacitive load does not move, so no voltage threshold
+marks the disable. We measure it with the output clamped at the other rail
+through the hold switch, as if another driver held the net there. The cell
+drives a steady current into the clamp, and the disable delay runs from EN's
+50 % crossing to the point where that current has fallen to 10 % of its value
+just before the edge. That is the time a driver needs to let go of a shared
+net, which is what a disable arc stands for in timing. The clamp absorbs the
+load, so the load plays no part. Each disable table therefore holds one value
+per input slew, repeated over the loads, which is the shape of the kit's own
+disable tables. A released output makes no edge of its own, so the transition
+tables repeat the delay, as the kit's do. OpenSTA warns about a disable arc
+without transition tables.
+
+We took 10 % rather than 50 % of the current because XMN3 is gated by EN
+itself. At slow slews its current halves well before EN crosses 50 %, so a 50
+% point gave disable delays of up to -840 ps at tt. The delay ends at the last
+time the current crosses 10 %. At the fastest slews the EN edge also couples
+into the clamped output, most likely through the overlap capacitance of XMN3
+and XMP3, and that current can take the total through the 10 % level early,
+once or more. With the first crossing the tinv's 1 to Z delay at 0.02 ns and
+ss came out at -15 ps. With the last one every disable delay of the tinv is
+positive at both corners. The characteriser checks that the current flows in
+the expected direction before the edge and has fallen below 1 % of it at the
+end of the window.
+
+Signoff's arcs check does not simulate disable arcs. Run on the tinv's
+schematic netlist, it notes "entry types that are not simulated:
+three_state_disable", so the definition above is ours, and our own tests hold
+it to hand values.
+
+The tinv's disable delays on its schematic netlist, in ps:
+
+==================  ======  ======  ======  ======  ======  ======  ======
+Slew (ns)           0.02    0.05    0.1     0.2     0.45    1.0     2.2
+==================  ======  ======  ======  ======  ======  ======  ======
+0 to Z, tt          17      40      11      10      13      25      60
+1 to Z, tt          73      84      106     139     198     278     396
+0 to Z, ss          17      42      70      15      13      14      26
+1 to Z, ss          113     123     144     190     271     387     549
+==================  ======  ======  ======  ======  ======  ======  ======
+
+The 0 to Z rows are not monotonic at the three fastest slews, where the
+coupled current and the driver's own are of a size. We keep these values as
+measured and count them among the known limits below.
+
+Output capacitance
+~~~~~~~~~~~~~~~~~~
+
+The capacitance of a three-state output is measured in every input state that
+turns its driver off. The hold switch forces a ramp at slew point 4 onto the
+output, and the charge over each edge, less the load's charge at load point 1,
+is divided by the supply. The states are averaged. Over a whole swing the
+charge going up equals the charge coming back, so rise and fall capacitance
+differ only by the small share of charge that the window does not see. The
+tinv's Z has 1.52 fF at tt.
+
+Energy
+~~~~~~
+
+Liberty ties the internal energy of an output pin to that output's
+transitions, and a disable makes none. The enable tables therefore carry the
+energy of a whole enable and disable cycle, that is the enabling window plus
+the disabling window of the same side state and grid point, each less its
+leakage and, where the output rises, the load's C x VDD². Signoff's arcs check
+compared only A's energy in our runs. With A's energy tables taken out of a
+copy of the Liberty, it noted that no allowed input sequence shows the energy
+of Z, so EN's energy is for our own tests to bound.
+
+Deck
+~~~~
+
+A deck with a three-state output runs with ``.option method=gear``. With the
+default trapezoidal method, the output clamped through the 1 Ω switch rang
+from step to step, because its time constant is far below any step. In the
+switch fixture the clamp current still read 3 % of its value after the
+release. The decks of cells without three-state outputs are unchanged. For the
+tinv a deck holds 163 transients, 147 on the grid, 14 for the disable delays
+and 2 for the output capacitance, and took 74 to 77 s of ngspice CPU time per
+corner.
+
+Verilog
+~~~~~~~
+
+A three-state output becomes a ``bufif0`` with the function as its data and
+the three-state condition as its control, so the model floats exactly when
+Liberty says it does. The enable pin's specify path has six delays, in
+Verilog's order 0-1, 1-0, 0-z, z-1, 1-z and z-0. The edges into and out of z
+come from the enable and disable tables at the same grid point as every other
+delay, and 0-1 and 1-0 repeat the enable's. Yosys reads this form without a
+warning, while an ``assign`` with ``1'bz`` draws one.
+
+Tests
+~~~~~
+
+``tests/test_three_state.py`` checks the figures on ``tc_switch_tinv``, an
+ideal-switch tinv. Its pull-up and pull-down switches each have a 1 Ω enable
+switch in series, EN reaches them through 100 ps and 25 ps RC delays, and an
+inner node of 4 fF is charged from VDD while the pull-up is disabled. The
+enable delays follow from the RC lag of the ramp plus ln 2 times the pull
+resistance and the load, the disable delays from the RC lag alone, Z's
+capacitance is its 2 fF, and the enable energy holds both the 2 fF and the
+inner node's 4 fF.
+
 What signoff checks and what it does not
 ----------------------------------------
 
@@ -159,6 +325,11 @@ rise_power at slew 0.2 ns and load 0.02 pF is 6.92 fJ in its 2.23 ns window,
 7.04 fJ over 10 ns and 7.17 fJ over 50 ns at tt (second simulation of
 ``tests/test_hand_checks.py``'s kind, run once while the tests were written).
 The leakage of that cell is taken at the DC state of those nodes.
+
+The disable delays of a three-state output at the fastest slews include the
+current that the enable edge couples into the clamped output, so the tinv's
+0 to Z tables are not monotonic below 0.2 ns. Signoff does not simulate
+disable arcs, so nothing outside our own tests bounds these values.
 
 Run time
 --------

@@ -4,9 +4,12 @@ Design review
 Before any design work the plan was given to reviewers who saw only the
 requirements and the plan. They worked concrete cases through it with the
 kit's rule values, recomputed its budgets and reported only the faults they
-could show. The plan was changed for each fault. The last three rows come
-from a second review of the TDC part of the plan, done the same way. Nothing
-was simulated for those three because the TDC cells do not exist yet.
+could show. The plan was changed for each fault. Three rows about the TDC
+ring and the PFD come from a second review of the TDC part of the plan, done
+the same way. The last five come from a review of the change to two
+generator models, by one reviewer who saw only the requirements and the
+changed plan. Nothing was simulated for the TDC rows because the TDC cells do
+not exist yet.
 
 The table records no results. Its last column names the test or run that
 covers each case and, where the part is not built yet, says so and gives the
@@ -68,3 +71,23 @@ row of the pending list that stands for it.
      - high
      - The PFD is static, with RSR storage loops and an internal reset. The generator's model and the CI budget are sized for its real device count, and the cell stays pending until it solves.
      - Comes with the PFD, which is not built yet. Pending row ``unbuilt:cell:rh_pfd_1``.
+   * - A cut written on orders and flips removes routable placements. When the first placement of a width fails at one crowded column, the same orders and flips with a spare site moved into that column's diffusion break can gain a Metal2 track and route, and a cut on orders and flips removes both, at that width and every wider one. The status would then claim a least width that was never proved.
+     - high
+     - The cut excludes exactly the placement proved unroutable (gate columns, flips, shares and breaks, at its width). A cut on flips and shares alone is added only when the whole-cell routing model with the columns and band left free is infeasible, which holds for every column assignment.
+     - ``tests/test_search.py::test_moved_break_routes_where_the_first_does_not`` (tc_break at six sites, unroutable with its second inverter at column 24 and routed at 23, and no cut on flips and shares follows) and ``tests/test_search.py::test_cut_excludes_exactly_one_placement``.
+   * - The whole-cell fallback has no bound. Rebuilt for each placement whose windowed routing fails, it takes minutes of Python for a flip-flop, and five cells of that size with four fallbacks each overrun the generation line.
+     - high
+     - The whole-cell routing model of a width is built once, and each placement is fixed on it by assumptions. Every build and solve is charged to the cell's fixed count, and the placements of a width are bounded by a count.
+     - ``tests/test_search.py::test_status_records_builds_solves_and_placements`` reads the builds, solves and placements in the status of every test cell, and ``tests/test_search.py::test_placement_count_runs_out`` and ``tests/test_search.py::test_undecided_width_goes_on`` run the counts out. CI prints the generation stage on 2 cores.
+   * - The plan's routing rules left out the Metal2 enclosure of Via1. Two nets ending on one Metal2 track with end vias at y = 1.26 and 1.68 um meet V1.b, but with the 0.05 um end caps of M2.c1 their ends are 0.13 um apart and fail M2.b.
+     - medium
+     - M2.c and M2.c1 are in the routing rules, and other nets on a track keep two rows apart, where their capped ends are 0.53 um apart.
+     - ``tests/test_rules.py::test_metal2_spacing_rejects`` (two nets ending on neighbouring points of one track, in both orders) and ``tests/test_rules.py::test_metal2_spacing_accepts``.
+   * - The selected counter can still be rippling. A ring of N stages has a period of 2N LSB, so the selected counter's last edge is at least N LSB old, while an n-bit ripple counter settles in about n x (t_cq + t_inv), about 5 LSB a bit. With N = 31 and n = 8 the top bit settles at 40 LSB, and at the carry from 127 to 128, latched 36 LSB after counter A's edge, the rule picks A and reads 0 instead of 128.
+     - high
+     - The counter's settling time plus the latch setup must be at most N LSB at ss on the extracted netlists, with N and n sized for it, or a counter whose settling does not grow with n.
+     - Comes with the TDC, which is not built yet. The TDC bench sweeps one period across the carry into the top bit with the counter preset by ``.ic``. Pending rows ``unbuilt:block:tdc`` and ``unbuilt:tdc:lsb``.
+   * - The ring stages do not match. A trim that loads only the DCO stages changes only their bins, which the decode still counts as one LSB each, and the two ring nodes that clock the counters carry an extra CLK load, so their stages are slower than the rest. A one-stage ring bench sees neither.
+     - medium
+     - Every ring stage matches in cell, load and trim, with a dummy clock load on the nodes that clock no counter and one trim code for every stage. The LSB is measured as the width of every bin on the extracted TDC.
+     - Comes with the TDC, which is not built yet. The TDC bench reports every bin width. Pending rows ``unbuilt:cell:rh_dco_stage_1``, ``unbuilt:block:tdc`` and ``unbuilt:tdc:lsb``.

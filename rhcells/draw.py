@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from . import template as tp
-from .model import ROWS, VIA_PAD
+from .grid import METAL2_CAP, ROWS, VIA_PAD
 from .rules import value
 from .schematic import SUPPLIES
 
@@ -19,8 +19,6 @@ WIRE_HALF = value("M1.a") // 2
 STRIP_CAP = CONTACT_HALF + value("M1.c1")
 CUT_HALF = value("V1.a") // 2
 METAL2_HALF = value("M2.a") // 2
-# a two-node Metal2 piece is then 0.73 um long, just over M2.d at 0.20 um wide
-METAL2_CAP = 155
 ACTIV_BEYOND_CONTACT = CONTACT_HALF + value("Cnt.c")
 
 

@@ -42,6 +42,7 @@ _TABLE = [
     Rule("M1.d", 90000, "5.16", "Metal1 area, nm2"),
     Rule("M2.a", 200, "5.17", "Metal2 width"),
     Rule("M2.b", 210, "5.17", "Metal2 space or notch"),
+    Rule("M2.c", 5, "5.17", "Metal2 enclosure of Via1"),
     Rule("M2.c1", 50, "5.17", "Metal2 end cap enclosure of Via1"),
     Rule("M2.d", 144000, "5.17", "Metal2 area, nm2"),
     Rule("V1.a", 190, "5.19", "Via1 width, exact"),

@@ -53,6 +53,7 @@ class Recipe:
     max_sites: int = 8
     sites: int = 0
     functions: dict = field(default_factory=dict)
+    three_state: dict = field(default_factory=dict)
 
 
 def _number(text, where):
@@ -145,7 +146,7 @@ def read_recipe(path):
         data = tomllib.loads(Path(path).read_text())
     except tomllib.TOMLDecodeError as error:
         raise SchematicError(f"{path}: {error}") from None
-    known = {"cell", "inputs", "outputs", "pair", "widest_finger", "max_sites", "sites", "function"}
+    known = {"cell", "inputs", "outputs", "pair", "widest_finger", "max_sites", "sites", "function", "three_state"}
     unknown = set(data) - known
     if unknown:
         raise SchematicError(f"{path}: unknown keys {sorted(unknown)}")
@@ -156,12 +157,15 @@ def read_recipe(path):
         if set(pair) != {"devices", "d"} or len(pair["devices"]) != 2:
             raise SchematicError(f"{path}: a [[pair]] needs devices = [two names] and d")
         pairs.append((pair["devices"][0], pair["devices"][1], round(pair["d"] * 1000)))
-    functions = data.get("function", {})
-    if not isinstance(functions, dict) or not all(isinstance(text, str) for text in functions.values()):
-        raise SchematicError(f"{path}: [function] gives each output a Liberty function as a string")
+    tables = {}
+    for key in ("function", "three_state"):
+        table = data.get(key, {})
+        if not isinstance(table, dict) or not all(isinstance(text, str) for text in table.values()):
+            raise SchematicError(f"{path}: [{key}] gives each output a Liberty function as a string")
+        tables[key] = dict(table)
     return Recipe(data["cell"], list(data.get("inputs", [])), list(data.get("outputs", [])), pairs,
                   float(data.get("widest_finger", 0.0)), int(data.get("max_sites", 8)), int(data.get("sites", 0)),
-                  dict(functions))
+                  tables["function"], tables["three_state"])
 
 
 def check_cell(cell, recipe):
@@ -172,9 +176,13 @@ def check_cell(cell, recipe):
     signal_ports = [port for port in cell.ports if port not in SUPPLIES]
     if sorted(signal_ports) != sorted(recipe.inputs + recipe.outputs):
         raise SchematicError(f"{where}: ports {signal_ports} differ from the recipe's pins")
-    for output in recipe.functions:
-        if output not in recipe.outputs:
-            raise SchematicError(f"{where}: the recipe gives a function for {output}, which is no output")
+    for key, table in (("function", recipe.functions), ("three_state", recipe.three_state)):
+        for output in table:
+            if output not in recipe.outputs:
+                raise SchematicError(f"{where}: the recipe's [{key}] names {output}, which is no output")
+    for output in recipe.three_state:
+        if output not in recipe.functions:
+            raise SchematicError(f"{where}: {output} has a three_state condition but no function")
     names = {device.name for device in cell.devices}
     for first, second, _ in recipe.pairs:
         if first not in names or second not in names:

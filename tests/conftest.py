@@ -15,11 +15,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 # Deterministic counts for the test builds. They are far below the library's
-# defaults and only big enough for the small test cells to find a first solution.
-FIRST_LIMIT = 3.0
-IMPROVE_LIMIT = 0.1
+# defaults and only big enough for the small test cells.
+COUNTS = {"place-limit": 5.0, "route-limit": 5.0, "whole-limit": 5.0, "cell-limit": 60.0, "improve-limit": 0.1,
+          "placements": 4}
 
-SESSION_CELLS = ["tc_inv", "tc_stack", "tc_narrow", "tc_tight", "tc_fill"]
+SESSION_CELLS = ["tc_inv", "tc_stack", "tc_narrow", "tc_one_contact", "tc_tight", "tc_fill"]
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
           "Via1": (19, 0), "Metal2": (10, 0)}
@@ -43,12 +43,14 @@ class InlinePool:
         return future
 
 
-def run_build(out, names, cells_dir=CASES, first_limit=FIRST_LIMIT, improve_limit=IMPROVE_LIMIT):
+def run_build(out, names, cells_dir=CASES, **counts):
     from rhcells import build
 
     stdout, stderr = io.StringIO(), io.StringIO()
-    argv = ["--cells-dir", str(cells_dir), "--out", str(out), "--jobs", "1",
-            "--first-limit", str(first_limit), "--improve-limit", str(improve_limit), *names]
+    argv = ["--cells-dir", str(cells_dir), "--out", str(out), "--jobs", "1"]
+    for key, value in {**COUNTS, **{key.replace("_", "-"): value for key, value in counts.items()}}.items():
+        argv += [f"--{key}", str(value)]
+    argv += list(names)
     with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
         code = build.main(argv)
     return SimpleNamespace(out=Path(out), code=code, stdout=stdout.getvalue(), stderr=stderr.getvalue())

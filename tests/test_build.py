@@ -86,7 +86,7 @@ def test_cell_too_wide_for_its_recipe(built):
 
 
 def test_unsolved_cell_gets_status_and_no_views(builder, tmp_path):
-    result = builder(tmp_path, ["tc_inv", "tc_fill"], first_limit=1e-6)
+    result = builder(tmp_path, ["tc_inv", "tc_fill"], cell_limit=1e-6)
     status = build.read_status(tmp_path / "gds" / "tc_inv.status")
 
     assert result.code == 0
@@ -105,8 +105,8 @@ def test_unsolved_cell_gets_status_and_no_views(builder, tmp_path):
 def test_garbled_status_fails_build(monkeypatch, builder, tmp_path, damage):
     real_build_cell = build.build_cell
 
-    def damaged(name, cells_dir, out, first_limit, improve_limit):
-        result = real_build_cell(name, cells_dir, out, first_limit, improve_limit)
+    def damaged(name, cells_dir, out, counts):
+        result = real_build_cell(name, cells_dir, out, counts)
         status = out / "gds" / f"{name}.status"
         if damage == "garble":
             status.write_text('cell = "tc_fill"\nstatus = OPTIMAL\n')
@@ -126,14 +126,17 @@ def test_garbled_status_fails_build(monkeypatch, builder, tmp_path, damage):
         assert "tc_fill.status" in result.stderr
 
 
-GOOD_STATUS = 'cell = "tc_inv"\nstatus = "FEASIBLE"\nsites = 4\n'
+RECORD = 'builds = 3\nsolves = 4\nplacements = 1\nleast_width_proved = true\n'
+GOOD_STATUS = 'cell = "tc_inv"\nstatus = "FEASIBLE"\nsites = 4\n' + RECORD
 
 
 @pytest.mark.parametrize("text, message", [
-    ('cell = "tc_inv"\nstatus = FEASIBLE\nsites = 4\n', "unreadable status"),
+    ('cell = "tc_inv"\nstatus = FEASIBLE\nsites = 4\n' + RECORD, "unreadable status"),
     (b"\xff\xfe\x00status", "unreadable status"),
-    ('cell = "tc_inv"\nstatus = "FEASIBLE"\n', "status has no sites"),
-    ('cell = "tc_inv"\nstatus = "DONE"\nsites = 4\n', "unknown status 'DONE'"),
+    ('cell = "tc_inv"\nstatus = "FEASIBLE"\n' + RECORD, "status has no sites"),
+    ('cell = "tc_inv"\nstatus = "DONE"\nsites = 4\n' + RECORD, "unknown status 'DONE'"),
+    (GOOD_STATUS.replace("builds = 3\n", ""), "status has no builds"),
+    (GOOD_STATUS.replace("placements = 1\n", ""), "status has no placements"),
 ])
 def test_read_status_rejects_damage(tmp_path, text, message):
     path = tmp_path / "tc_inv.status"
@@ -151,4 +154,5 @@ def test_read_status(tmp_path):
         build.read_status(path)
 
     path.write_text(GOOD_STATUS)
-    assert build.read_status(path) == {"cell": "tc_inv", "status": "FEASIBLE", "sites": 4}
+    assert build.read_status(path) == {"cell": "tc_inv", "status": "FEASIBLE", "sites": 4, "builds": 3, "solves": 4,
+                                       "placements": 1, "least_width_proved": True}

@@ -79,7 +79,8 @@ def stage(folder, names):
         shutil.copy(CASES / f"{name}.toml", cells)
         shutil.copy(CASES / f"{name}.lef", out / "lef")
         shutil.copy(netlist, out / "extracted")
-        (out / "gds" / f"{name}.status").write_text(f'cell = "{name}"\nstatus = "FEASIBLE"\nsites = 4\n')
+        (out / "gds" / f"{name}.status").write_text(f'cell = "{name}"\nstatus = "FEASIBLE"\nsites = 4\nbuilds = 3\n'
+                                                    'solves = 4\nplacements = 1\nleast_width_proved = true\n')
     return cells, out
 
 

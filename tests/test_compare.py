@@ -52,3 +52,17 @@ def test_garbled_capacitance_fails(tmp_path):
 def test_missing_liberty_fails(tmp_path, capsys):
     assert main(["--ours", str(tmp_path / "none.lib"), "--kit", str(KIT_TYPICAL)]) == 1
     assert "no Liberty file" in capsys.readouterr().err
+
+
+def test_kit_tristate_in_place():
+    # einvn_2 has the data arc A -> Z among its enable arcs, and a Z capacitance with the driver off
+    library = read_library(KIT_TYPICAL)
+    item = row(library, "sg13g2_einvn_2", "Z")
+    assert 20 < item["fo4_ps"] < 150
+    assert 0.5 < item["output_ff"] < 10
+    assert item["area_um2"] == pytest.approx(float(library.one("cell", "sg13g2_einvn_2").attributes["area"]))
+
+
+def test_tristate_without_z_fails():
+    with pytest.raises(CharacteriseError, match="no pin Z"):
+        row(read_library(CASES / "tc_linear.lib"), "tc_inv", "Z")

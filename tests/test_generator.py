@@ -7,8 +7,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from rhcells import build, draw, model
+from rhcells import build, draw, grid
 from rhcells import template as tp
+from rhcells.place import Placement
+from rhcells.route import RouteModel
 from rhcells.schematic import Cell, Recipe, read_recipe, read_schematic
 
 CASES = Path(__file__).parent / "cases"
@@ -65,18 +67,14 @@ def access_by_pin(path):
 def metal2_gds(tmp_path_factory):
     """tc_inv with Y barred from crossing the gap rows on Metal1, so that it must take Metal2."""
     cell, recipe = load("tc_inv")
-    cell_model = model.CellModel(cell, recipe, 4)
-    for (column, row, net), edge in cell_model.v_edge.items():
-        if row == model.GAP_LOW and net == "Y":
-            cell_model.m.Add(edge == 0)
+    placement = Placement(4, {"XMN": (10, False), "XMP": (10, False)}, [])
+    routing = RouteModel(cell, recipe, 4, placement, margin=24)
+    for (column, row, net), edge in routing.v_edge.items():
+        if row == grid.GAP_LOW and net == "Y":
+            routing.m.Add(edge == 0)
 
-    # a fixed placement keeps the solve short
-    for name in ("XMN", "XMP"):
-        cell_model.m.Add(cell_model.gate[name] == 10)
-        cell_model.m.Add(cell_model.flip[name] == 0)
-
-    solution = cell_model.solve(2.0, 0.05)
-    assert solution.status in build.SOLVED
+    status, solution, _ = routing.solve((5.0, 0.05), 1, 1)
+    assert status in build.SOLVED
     path = tmp_path_factory.mktemp("metal2") / "tc_inv.gds"
     build.save_layout(draw.draw(cell, solution), path)
     return path
@@ -115,13 +113,15 @@ def test_pins_have_two_access_points(built):
     status = build.read_status(built.out / "gds" / "tc_inv.status")
     assert status["status"] in build.SOLVED
 
-    cell_model = model.CellModel(cell, recipe, status["sites"])
-    candidates = Counter(net for _, _, net in cell_model.access)
+    solved = build.solution_from_json((built.out / "gds" / "tc_inv.solution.json").read_text())
+    placement = Placement(status["sites"], solved.devices, solved.shares)
+    routing = RouteModel(cell, recipe, status["sites"], placement)
+    candidates = Counter(net for _, _, net in routing.access)
     assert set(candidates) == {"A", "Y"}
     assert all(count >= 2 for count in candidates.values())
 
-    tracks = tp.track_columns(cell_model.width)
-    assert all(tp.X_STEP * column in tracks for column, _, _ in cell_model.access)
+    tracks = tp.track_columns(routing.width)
+    assert all(tp.X_STEP * column in tracks for column, _, _ in routing.access)
 
     chosen = access_by_pin(built.out / "gds" / "tc_inv.solution.json")
     assert set(chosen) == {"A", "Y"}
@@ -131,8 +131,9 @@ def test_pins_have_two_access_points(built):
 def test_access_check_fails_on_bad_input(tmp_path):
     # at two sites no track has room for a Via1 landing
     cell = Cell("tc_pin", ["A", "VDD", "VSS"], [])
-    with pytest.raises(model.ModelError, match="pin A has 0 Via1 access candidates"):
-        model.CellModel(cell, Recipe("tc_pin", ["A"], []), 2)
+    routing = RouteModel(cell, Recipe("tc_pin", ["A"], []), 2, Placement(2))
+    assert routing.short_pins == ["A"]
+    assert routing.solve((1.0, 0.01), 1, 1)[0] == "INFEASIBLE"
 
     garbled = tmp_path / "tc_inv.solution.json"
     garbled.write_text('{"access": [[9, 0, "A"]')

@@ -3,7 +3,8 @@
 import pytest
 
 from rhcells import template as tp
-from rhcells.model import CellModel
+from rhcells.place import Placement
+from rhcells.route import RouteModel
 
 # Known misses in rhcells/template.py, none at present
 OFF_GRID = {}
@@ -61,8 +62,8 @@ def test_model_tracks_match_template():
 
     cell = Cell("tc_pins", ["A", "VDD", "VSS"], [])
     for sites in (3, 5):
-        model = CellModel(cell, Recipe("tc_pins", ["A"], []), sites)
-        columns = {column for column, _ in model.m2}
+        routing = RouteModel(cell, Recipe("tc_pins", ["A"], []), sites, Placement(sites))
+        columns = {column for column, _ in routing.m2}
 
         assert sorted(tp.X_STEP * column for column in columns) == tp.track_columns(sites * tp.SITE_WIDTH)
         assert all(column % 6 == 3 for column in columns)

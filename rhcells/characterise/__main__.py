@@ -62,7 +62,7 @@ def characterise(names, cells_dir, out, limits, pdk_root, jobs):
                 failures.append((job.corner.name, str(error)))
                 continue
             results[(job.corner.name, job.cell.name)] = result
-            print(f"{job.cell.name} at {job.corner.name}: {len(job.windows) // 2} transients, "
+            print(f"{job.cell.name} at {job.corner.name}: {sum(line.startswith('tran ') for line in job.lines)} transients, "
                   f"{result.cpu_seconds:.1f} s CPU", flush=True)
 
     failed_corners = {corner for corner, _ in failures}

@@ -1,4 +1,4 @@
-"""Our inverters beside the kit's inv_1, from the typical Liberty files."""
+"""Our cells beside the kit's inv_1 and einvn_2, from the typical Liberty files."""
 
 import argparse
 import os
@@ -42,11 +42,12 @@ def fanout_delay(library, cell_name, input_pin="A", output_pin="Y", fanout=FANOU
     return delay, slew, load
 
 
-def row(library, cell_name):
+def row(library, cell_name, output_pin="Y"):
     cell = library.one("cell", cell_name)
-    delay, slew, load = fanout_delay(library, cell_name)
+    delay, slew, load = fanout_delay(library, cell_name, output_pin=output_pin)
     return {"cell": cell_name, "area_um2": _number(cell, "area"), "fo4_ps": delay * 1e3, "slew_ps": slew * 1e3,
             "input_ff": _number(cell.one("pin", "A"), "capacitance") * 1e3,
+            "output_ff": _number(cell.one("pin", output_pin), "capacitance") * 1e3 if output_pin != "Y" else None,
             "leakage_pw": _number(cell, "cell_leakage_power")}
 
 
@@ -54,19 +55,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rhcells.characterise.compare")
     parser.add_argument("--ours", default="build/lib/rh_sg13g2_typ_1p20V_25C.lib")
     parser.add_argument("--kit", default=None, help="the kit's typical Liberty (default: under $PDK_ROOT)")
-    parser.add_argument("cells", nargs="*", default=["rh_inv_stack_1", "rh_inv_rsr_1"])
+    parser.add_argument("--tristate", action="store_true", help="three-state cells with output Z, beside sg13g2_einvn_2")
+    parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     kit = args.kit or Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    output, reference = ("Z", "sg13g2_einvn_2") if args.tristate else ("Y", "sg13g2_inv_1")
+    names = args.cells or (["rh_tinv_rsr_1"] if args.tristate else ["rh_inv_stack_1", "rh_inv_rsr_1"])
     try:
-        rows = [row(read_library(args.ours), name) for name in args.cells]
-        rows.append(row(read_library(kit), "sg13g2_inv_1"))
+        rows = [row(read_library(args.ours), name, output) for name in names]
+        rows.append(row(read_library(kit), reference, output))
     except CharacteriseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{'cell':16} {'area um2':>9} {'FO4 ps':>8} {'slew ps':>8} {'A fF':>7} {'leak pW':>8}")
+    print(f"{'cell':16} {'area um2':>9} {'FO4 ps':>8} {'slew ps':>8} {'A fF':>7} {'leak pW':>8}"
+          + (f" {'Z fF':>7}" if args.tristate else ""))
     for item in rows:
         print(f"{item['cell']:16} {item['area_um2']:9.2f} {item['fo4_ps']:8.1f} {item['slew_ps']:8.1f} "
-              f"{item['input_ff']:7.2f} {item['leakage_pw']:8.1f}")
+              f"{item['input_ff']:7.2f} {item['leakage_pw']:8.1f}"
+              + (f" {item['output_ff']:7.2f}" if args.tristate else ""))
     return 0
 
 

@@ -14,6 +14,7 @@ TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 LIBRARY_PREFIX = "rh_sg13g2_"
+OPPOSITE_SENSE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
 
 
 def library_name(corner):
@@ -39,6 +40,12 @@ def _table(kind, template, rows, indent):
         lines.append(f'{pad}    "{", ".join(_number(value) for value in row)}"{end}')
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
+
+
+def _mean_table(tables):
+    if len(tables) == 1:
+        return tables[0]
+    return [[sum(values) / len(values) for values in zip(*rows)] for rows in zip(*tables)]
 
 
 def library_text(corner, cells, figures):
@@ -102,19 +109,38 @@ def _cell_lines(cell, figures):
         lines += ["    leakage_power () {", f"      value : {_number(value)};", f'      when : "{condition}";', "    }"]
     for output in cell.outputs:
         lines += [f"    pin ({output}) {{", '      direction : "output";',
-                  f'      function : "{cell.functions[output].text}";',
-                  f"      max_capacitance : {_number(LOADS_PF[-1])};"]
+                  f'      function : "{cell.functions[output].text}";']
+        if output in cell.three_state:
+            rise, fall = figures.output_capacitance[output]
+            lines += [f'      three_state : "{cell.three_state[output].text}";',
+                      f"      capacitance : {_number((rise + fall) / 2)};",
+                      f"      rise_capacitance : {_number(rise)};",
+                      f"      fall_capacitance : {_number(fall)};"]
+        lines.append(f"      max_capacitance : {_number(LOADS_PF[-1])};")
         for related in cell.inputs:
-            tables = figures.tables.get((output, related))
-            if not tables:
+            arc = (output, related)
+            timings = []
+            if arc in figures.tables:
+                timings.append(("combinational", figures.senses[arc], figures.tables[arc]))
+            if arc in figures.enable:
+                sense = figures.enable_senses[arc]
+                timings.append(("three_state_enable", sense, figures.enable[arc]))
+                if arc in figures.disable:
+                    timings.append(("three_state_disable", OPPOSITE_SENSE[sense], figures.disable[arc]))
+            if not timings:
                 continue
-            lines += ["      timing () {", f'        related_pin : "{related}";',
-                      f"        timing_sense : {figures.senses[(output, related)]};", "        timing_type : combinational;"]
-            for kind in TABLE_ORDER:
-                lines += _table(kind, TEMPLATE, tables[kind], 8)
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{related}";']
+            for timing_type, sense, tables in timings:
+                lines += ["      timing () {", f'        related_pin : "{related}";',
+                          f"        timing_sense : {sense};", f"        timing_type : {timing_type};"]
+                for kind in TABLE_ORDER:
+                    if kind in tables:
+                        lines += _table(kind, TEMPLATE, tables[kind], 8)
+                lines.append("      }")
+            lines += ["      internal_power () {", f'        related_pin : "{related}";']
             for kind in ("rise_power", "fall_power"):
-                lines += _table(kind, POWER_TEMPLATE, tables[kind], 8)
+                found = [tables[kind] for _, _, tables in timings if kind in tables]
+                if found:
+                    lines += _table(kind, POWER_TEMPLATE, _mean_table(found), 8)
             lines += ["      }"]
         lines.append("    }")
     for pin in cell.inputs:

@@ -75,6 +75,7 @@ class CellInfo:
     width_um: float = 0.0
     height_um: float = 0.0
     netlist: Path | None = None
+    three_state: dict = field(default_factory=dict)  # output -> Function that is true while it floats
 
     @property
     def area(self):
@@ -83,6 +84,10 @@ class CellInfo:
     @property
     def has_logic(self):
         return bool(self.outputs)
+
+    def drives(self, output, state):
+        condition = self.three_state.get(output)
+        return condition is None or not condition.value(state)
 
 
 def lef_size(path, name):
@@ -118,8 +123,19 @@ def cell_info(name, cells_dir, lef_dir, extracted_dir):
         stray = set(functions[output].inputs) - set(recipe.inputs)
         if stray:
             raise CharacteriseError(f"{cells_dir / name}.toml: the function of {output} names {', '.join(sorted(stray))}, which is no input")
+    three_state = {}
+    for output, text in recipe.three_state.items():
+        if output not in recipe.outputs:
+            raise CharacteriseError(f"{cells_dir / name}.toml: [three_state] names {output}, which is no output")
+        three_state[output] = Function(text)
+        stray = set(three_state[output].inputs) - set(recipe.inputs)
+        if stray:
+            raise CharacteriseError(f"{cells_dir / name}.toml: the three_state condition of {output} names {', '.join(sorted(stray))}, which is no input")
+        if not three_state[output].inputs:
+            raise CharacteriseError(f"{cells_dir / name}.toml: the three_state condition of {output} is a constant")
     width, height = lef_size(Path(lef_dir) / f"{name}.lef", name)
-    info = CellInfo(name, schematic.ports, list(recipe.inputs), list(recipe.outputs), functions, width, height)
+    info = CellInfo(name, schematic.ports, list(recipe.inputs), list(recipe.outputs), functions, width, height,
+                    three_state=three_state)
     if info.has_logic:
         info.netlist = Path(extracted_dir) / f"{name}.spice"
         if not info.netlist.exists():

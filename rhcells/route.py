@@ -1,57 +1,28 @@
-"""One CP-SAT model per cell: placement, gate access and Metal1/Metal2 routing.
+"""Routing model of one cell on a placement: diffusion contacts, gate contacts, Metal1, Via1 and Metal2.
 
-Columns are 80 nm steps in x. A device's gate sits at x = 40 + 80 g, its diffusion
-contacts at columns g - 3 and g + 4, and the poly band is indexed in 40 nm steps (h).
-Metal1 nodes lie on the template's track rows, Metal2 nodes on its tracks.
+With a placement the model holds each net only inside its window, the span of its terminals and a
+margin. Without one it covers the whole cell and takes the placement as assumptions, so that one
+build serves every placement of a width.
 """
 
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
+from . import grid
 from . import template as tp
-from .rules import value
+from .place import model_size, run_solver
 from .schematic import SUPPLIES
 
-# solver counts, the same on every machine
-SEED = 1
-WORKERS = 2
-FIRST_LIMIT = 60.0
-IMPROVE_LIMIT = 10.0
+ROWS = grid.ROWS
+GAP_LOW, GAP_HIGH = grid.GAP_LOW, grid.GAP_HIGH
 
-# objective weights: Metal2 first, then contacts and vias, then wire
+# objective weights: Metal2 first, then gate contacts and vias, then wire
 WEIGHT_METAL2 = 100000
 WEIGHT_VIA = 100
 
-ROWS = tp.TRACK_ROWS
-GAP_LOW = ROWS.index(2100)
-GAP_HIGH = ROWS.index(2520)
-
-def _steps(length, step):
-    return -(-length // step)
-
-
-# rule distances in grid steps; columns are 80 nm, band steps 40 nm
-M1_REACH = _steps(value("M1.a") + value("M1.b"), tp.X_STEP) - 1                      # other nets' nodes this close break M1.b
-M1_CLEAR = _steps((value("M1.a") + value("M1.b")) // 2, tp.X_STEP)                    # first Metal1 column from a cell side
-CONTACT_CLEAR = _steps(value("Cnt.a") // 2 + value("Cnt.c") + value("Act.b") // 2, tp.X_STEP)
-BAND_SPACE = _steps(value("Gat.a") + value("Gat.b"), tp.X_STEP // 2)                  # other nets' poly in the band
-BAND_CONTACT = _steps(value("Cnt.a") // 2 + value("Cnt.d") - value("Gat.a") // 2, tp.X_STEP // 2)
-VIA_PAD = (value("V1.a") // 2 + value("V1.c1"), value("V1.a") // 2 + value("V1.c"))  # Metal1 under a Via1, half sizes
-
-# A pin's Via1 lands on five Metal1 nodes of its net, which leaves the router room around the pad.
-ACCESS_HALF = 2
-# A Via1 inside a route lands on enough Metal1 to meet M1.d on its own.
-VIA_HALF = next(half for half in range(1, 10)
-                if (2 * half * tp.X_STEP + value("M1.a")) * value("M1.a") >= value("M1.d"))
-# The Via1 pad overhangs a 0.16 um wire by 25 nm, and a contact strip's end cap by 50 nm. A same-net
-# vertical wire this many columns beside either leaves a notch under M1.b.
-PAD_NOTCH = tuple(k for k in range(1, 10) if 0 < k * tp.X_STEP - VIA_PAD[0] - value("M1.a") // 2 < value("M1.b"))
-CAP_NOTCH = tuple(k for k in range(1, 10) if 0 < k * tp.X_STEP - value("M1.a") < value("M1.b"))
-
-
-class ModelError(ValueError):
-    pass
+# a net's window reaches one site past its outermost terminals
+WINDOW_MARGIN = tp.SITE_WIDTH // tp.X_STEP
 
 
 @dataclass
@@ -76,63 +47,34 @@ class Solution:
     counts: dict = field(default_factory=dict)
 
 
-def contacted_pitch():
-    return tp.GATE_PITCH_CONTACTED // tp.X_STEP
-
-
-def plain_pitch():
-    return tp.GATE_PITCH_PLAIN // tp.X_STEP
-
-
-def pair_pitch(distance):
-    """Gate pitch in columns for a gate-to-gate distance D in nm."""
-    pitch = distance + value("Gat.a")
-    if pitch % tp.X_STEP:
-        raise ModelError(f"D = {distance / 1000:.3f} um puts the gates off the {tp.X_STEP} nm grid")
-    if distance < value("Gat.b"):
-        raise ModelError(f"D = {distance / 1000:.3f} um is below Gat.b")
-    return pitch // tp.X_STEP
-
-
-def device_rows(device):
-    rows = tp.contact_rows(device.kind, device.width)
-    if len(rows) < 2:
-        raise ModelError(f"{device.name}: one diffusion contact leaves its Metal1 under M1.d")
-    return [ROWS.index(row) for row in rows]
-
-
-class CellModel:
-    """Builds the model of one cell at a fixed width in sites."""
-
-    def __init__(self, cell, recipe, sites):
+class RouteModel:
+    def __init__(self, cell, recipe, sites, placement=None, margin=WINDOW_MARGIN):
         self.cell = cell
         self.recipe = recipe
         self.sites = sites
+        self.placement = placement
         self.width = sites * tp.SITE_WIDTH
         self.columns = self.width // tp.X_STEP
         self.m = cp_model.CpModel()
         self.nets = cell.nets
-        self.signal_nets = [net for net in self.nets if net not in SUPPLIES]
+        self.devices = {device.name: device for device in cell.devices}
         self.gate_nets = sorted({device.gate for device in cell.devices}, key=self.nets.index)
-        self.terminals = self._count_terminals()
         self.node_count = 0
         self.edges = {net: [] for net in self.nets}     # (a, b, literal) for the flow
         self.node_use = {net: [] for net in self.nets}  # (node id, literal)
-        self._build()
-
-    # net facts
-    def _count_terminals(self):
-        count = {net: 0 for net in self.nets}
-        for device in self.cell.devices:
-            for net in (device.drain, device.gate, device.source):
-                count[net] += 1
-        return count
-
-    def internal_pair(self, net):
-        """A net seen by exactly two diffusion terminals and nothing else."""
-        if net in self.cell.ports or self.terminals[net] != 2:
-            return False
-        return all(device.gate != net for device in self.cell.devices)
+        self.m1_columns = grid.metal1_columns(self.columns)
+        self._placement()
+        self._windows(margin)
+        self._metal1()
+        self._metal2()
+        self._band()
+        self._contacts()
+        self._pins()
+        self._anchors()
+        self._flow()
+        self._redundant()
+        self._objective()
+        self.size = model_size(self.m)
 
     # helpers
     def new_node(self):
@@ -143,14 +85,14 @@ class CellModel:
         for other in others:
             self.m.AddImplication(literal, other)
 
-    def and_of(self, literals, name):
+    def and_of(self, literals, name=""):
         result = self.m.NewBoolVar(name)
         for literal in literals:
             self.m.AddImplication(result, literal)
         self.m.AddBoolOr([literal.Not() for literal in literals] + [result])
         return result
 
-    def or_of(self, literals, name):
+    def or_of(self, literals, name=""):
         result = self.m.NewBoolVar(name)
         if not literals:
             self.m.Add(result == 0)
@@ -160,132 +102,127 @@ class CellModel:
             self.m.AddImplication(literal, result)
         return result
 
-    # build
-    def _build(self):
-        self._placement()
-        self._metal1()
-        self._metal2()
-        self._band()
-        self._contacts()
-        self._pins()
-        self._anchors()
-        self._flow()
-        self._redundant()
-        self._objective()
+    def constant(self, value):
+        return self.m.NewConstant(int(bool(value)))
 
+    # the placement: constants on a fixed placement, free literals for assumptions otherwise
     def _placement(self):
         m = self.m
-        devices = self.cell.devices
-        low, high = 3 + CONTACT_CLEAR, self.columns - 4 - CONTACT_CLEAR
-        if high < low and devices:
-            raise ModelError(f"{self.cell.name}: {self.sites} sites leave no room for a device")
-        self.gate = {}
-        self.flip = {}
+        placement = self.placement
+        low, high = grid.gate_range(self.columns)
         self.at = {}
-        for device in devices:
-            self.gate[device.name] = m.NewIntVar(low, high, f"g_{device.name}")
-            self.flip[device.name] = m.NewBoolVar(f"f_{device.name}")
-            self.at[device.name] = {}
-            for column in range(low, high + 1):
-                self.at[device.name][column] = m.NewBoolVar(f"at_{device.name}_{column}")
-            m.AddExactlyOne(self.at[device.name].values())
-            m.Add(self.gate[device.name] == sum(column * literal for column, literal in self.at[device.name].items()))
+        self.flip = {}
+        self.flip_values = {}
+        for device in self.cell.devices:
+            if placement is not None:
+                gate, flipped = placement.devices[device.name]
+                self.at[device.name] = {gate: self.constant(1)}
+                self.flip[device.name] = self.constant(flipped)
+                self.flip_values[device.name] = (int(flipped),)
+            else:
+                self.flip_values[device.name] = (0, 1)
+                self.at[device.name] = {column: m.NewBoolVar(f"at_{device.name}_{column}")
+                                        for column in range(low, high + 1)}
+                m.AddExactlyOne(self.at[device.name].values())
+                self.flip[device.name] = m.NewBoolVar(f"f_{device.name}")
 
         self.share = {}
         self.plain = {}
-        recipe_pairs = {}
-        for first, second, distance in self.recipe.pairs:
-            recipe_pairs[(first, second)] = pair_pitch(distance)
-            recipe_pairs[(second, first)] = recipe_pairs[(first, second)]
-
-        for kind in ("n", "p"):
-            row = [device for device in devices if device.kind == kind]
-            if not row:
-                continue
-            arcs = []
-            for index, device in enumerate(row, start=1):
-                arcs.append((0, index, m.NewBoolVar(f"first_{device.name}")))
-                arcs.append((index, 0, m.NewBoolVar(f"last_{device.name}")))
-            for i, left in enumerate(row, start=1):
-                for j, right in enumerate(row, start=1):
-                    if i == j:
-                        continue
-                    follows = m.NewBoolVar(f"next_{left.name}_{right.name}")
-                    arcs.append((i, j, follows))
-                    self._neighbours(left, right, follows, recipe_pairs.get((left.name, right.name)))
-            if len(row) == 1:
-                arcs = [arc for arc in arcs if arc[0] == 0 or arc[1] == 0]
-            m.AddCircuit(arcs)
-
-        for first, second, _ in self.recipe.pairs:
-            m.AddBoolOr([self.share[(first, second)], self.share[(second, first)]])
-
-    def side_net(self, device, side, flipped):
-        left = device.drain if flipped else device.source
-        right = device.source if flipped else device.drain
-        return left if side == "left" else right
-
-    def _neighbours(self, left, right, follows, fixed_pitch):
-        m = self.m
-        share = m.NewBoolVar(f"share_{left.name}_{right.name}")
-        plain = m.NewBoolVar(f"plain_{left.name}_{right.name}")
-        m.AddImplication(share, follows)
-        m.AddImplication(plain, share)
-        self.share[(left.name, right.name)] = share
-        self.plain[(left.name, right.name)] = plain
-        if left.width != right.width:
-            m.Add(share == 0)
-        for left_flip in (0, 1):
-            for right_flip in (0, 1):
-                net = self.side_net(left, "right", left_flip)
-                other = self.side_net(right, "left", right_flip)
-                condition = [self.flip[left.name] if left_flip else self.flip[left.name].Not(),
-                             self.flip[right.name] if right_flip else self.flip[right.name].Not()]
-                if net != other:
-                    m.AddBoolOr([share.Not()] + [literal.Not() for literal in condition])
-                elif self.internal_pair(net):
-                    m.AddBoolOr([share.Not(), plain] + [literal.Not() for literal in condition])
-                else:
-                    m.AddBoolOr([plain.Not()] + [literal.Not() for literal in condition])
-        distance = self.gate[right.name] - self.gate[left.name]
-        if fixed_pitch is not None:
-            m.Add(distance == fixed_pitch).OnlyEnforceIf(share)
-            m.Add(distance >= contacted_pitch()).OnlyEnforceIf([share, plain.Not()])
+        if placement is not None:
+            for left, right, contacted in placement.shares:
+                self.share[(left, right)] = self.constant(1)
+                self.plain[(left, right)] = self.constant(not contacted)
         else:
-            m.Add(distance == plain_pitch()).OnlyEnforceIf(plain)
-            m.Add(distance == contacted_pitch()).OnlyEnforceIf([share, plain.Not()])
-        m.Add(distance >= 2 * contacted_pitch()).OnlyEnforceIf([follows, share.Not()])
-        m.Add(distance >= plain_pitch()).OnlyEnforceIf(follows)
+            for left in self.cell.devices:
+                for right in self.cell.devices:
+                    if left is not right and left.kind == right.kind:
+                        key = (left.name, right.name)
+                        self.share[key] = m.NewBoolVar(f"share_{left.name}_{right.name}")
+                        self.plain[key] = m.NewBoolVar(f"plain_{left.name}_{right.name}")
 
+
+    def assumptions(self, placement, columns=True):
+        """Literals that fix a placement on the whole-cell model; without columns, only its flips and shares.
+
+        The band is the router's, so it is never assumed.
+        """
+        literals = []
+        for name, (gate, flipped) in placement.devices.items():
+            if columns:
+                literals.append(self.at[name][gate])
+            literals.append(self.flip[name] if flipped else self.flip[name].Not())
+        shared = {(left, right): contacted for left, right, contacted in placement.shares}
+        for key, share in self.share.items():
+            literals.append(share if key in shared else share.Not())
+            plain = self.plain[key]
+            literals.append(plain if key in shared and not shared[key] else plain.Not())
+        return literals
+
+    def _windows(self, margin):
+        """Columns that each net may use: all of them, or its terminals' span and a margin."""
+        everything = (self.m1_columns.start, self.m1_columns.stop - 1)
+        self.window = {net: everything for net in self.nets}
+        if self.placement is None:
+            return
+        spans = {}
+        for device in self.cell.devices:
+            gate, flipped = self.placement.devices[device.name]
+            spans.setdefault(device.gate, []).extend([gate, gate + 1])
+            spans.setdefault(grid.side_net(device, "left", flipped), []).append(gate - 3)
+            spans.setdefault(grid.side_net(device, "right", flipped), []).append(gate + 4)
+        for net in self.nets:
+            if net not in spans:
+                self.window[net] = (1, 0)
+                continue
+            low = max(everything[0], min(spans[net]) - margin)
+            high = min(everything[1], max(spans[net]) + margin)
+            # a pin's window widens until it holds two access points
+            while net in self.cell.ports and net not in SUPPLIES and (low, high) != everything:
+                tracks = [x // tp.X_STEP for x in tp.track_columns(self.width)]
+                if sum(low <= track - grid.ACCESS_HALF and track + grid.ACCESS_HALF <= high for track in tracks) >= 2:
+                    break
+                low, high = max(everything[0], low - 1), min(everything[1], high + 1)
+            self.window[net] = (low, high)
+
+    def nets_at(self, column):
+        return [net for net in self.nets if self.window[net][0] <= column <= self.window[net][1]]
+
+    # Metal1
     def _metal1(self):
         m = self.m
-        self.m1_columns = range(M1_CLEAR, self.columns - M1_CLEAR + 1)
         self.use = {}
+        self.taken = {}
         self.node_id = {}
         for column in self.m1_columns:
+            here = self.nets_at(column)
             for row in range(len(ROWS)):
                 self.node_id[(column, row)] = self.new_node()
                 literals = {}
-                for net in self.nets:
+                for net in here:
                     literal = m.NewBoolVar(f"u_{column}_{row}_{net}")
                     literals[net] = literal
                     self.node_use[net].append((self.node_id[(column, row)], literal))
                 self.use[(column, row)] = literals
-                m.AddAtMostOne(literals.values())
+                self.taken[(column, row)] = self.or_of(list(literals.values()))
+                if literals:
+                    m.AddAtMostOne(literals.values())
 
         self.h_edge = {}
         self.v_edge = {}
         for (column, row), literals in self.use.items():
-            if (column + 1, row) in self.use:
-                for net in self.nets:
-                    edge = m.NewBoolVar(f"eh_{column}_{row}_{net}")
-                    self.implies_all(edge, [literals[net], self.use[(column + 1, row)][net]])
-                    self.h_edge[(column, row, net)] = edge
-                    self.edges[net].append((self.node_id[(column, row)], self.node_id[(column + 1, row)], edge))
-            if (column, row + 1) in self.use:
-                for net in self.nets:
+            right = self.use.get((column + 1, row))
+            if right is not None:
+                for net in literals:
+                    if net in right:
+                        edge = m.NewBoolVar(f"eh_{column}_{row}_{net}")
+                        self.implies_all(edge, [literals[net], right[net]])
+                        self.h_edge[(column, row, net)] = edge
+                        self.edges[net].append((self.node_id[(column, row)], self.node_id[(column + 1, row)], edge))
+            upper = self.use.get((column, row + 1))
+            if upper is not None:
+                for net in literals:
                     edge = m.NewBoolVar(f"ev_{column}_{row}_{net}")
-                    self.implies_all(edge, [literals[net], self.use[(column, row + 1)][net]])
+                    self.implies_all(edge, [literals[net], upper[net]])
                     self.v_edge[(column, row, net)] = edge
                     self.edges[net].append((self.node_id[(column, row)], self.node_id[(column, row + 1)], edge))
 
@@ -295,41 +232,51 @@ class CellModel:
         top = len(ROWS) - 1
         for column in self.m1_columns:
             for net, row in (("VSS", 0), ("VDD", top)):
-                if net not in self.nets:
-                    continue
-                edge = m.NewBoolVar(f"rail_{column}_{net}")
-                m.AddImplication(edge, self.use[(column, row)][net])
-                self.rail_edge[(column, net)] = edge
-                self.edges[net].append((self.rail_node[net], self.node_id[(column, row)], edge))
+                if net in self.use[(column, row)]:
+                    edge = m.NewBoolVar(f"rail_{column}_{net}")
+                    m.AddImplication(edge, self.use[(column, row)][net])
+                    self.rail_edge[(column, net)] = edge
+                    self.edges[net].append((self.rail_node[net], self.node_id[(column, row)], edge))
 
         # spacing between nets, and notches inside a net
         for (column, row), literals in self.use.items():
-            for step in range(1, M1_REACH + 1):
+            for step in range(1, grid.M1_REACH + 1):
                 other = self.use.get((column + step, row))
                 if other is None:
                     continue
-                for net in self.nets:
-                    m.AddAtMostOne([literals[net]] + [other[name] for name in other if name != net])
-                    if step >= 3:
-                        m.AddBoolOr([literals[net].Not(), other[net].Not(), self.h_edge[(column, row, net)]])
+                # a net here and any other net there (the other order is the pair seen from there)
+                for net, literal in literals.items():
+                    own = other.get(net)
+                    m.Add(literal + self.taken[(column + step, row)] - (own if own is not None else 0) <= 1)
+                    if step >= 3 and own is not None:
+                        m.AddBoolOr([literal.Not(), own.Not(), self.h_edge[(column, row, net)]])
+        self.v_any = {}
         for row in range(len(ROWS) - 1):
             for column in self.m1_columns:
-                for step in range(1, M1_REACH + 1):
+                edges = [self.v_edge[(column, row, net)] for net in self.use[(column, row)]
+                         if (column, row, net) in self.v_edge]
+                self.v_any[(column, row)] = self.or_of(edges)
+        for row in range(len(ROWS) - 1):
+            for column in self.m1_columns:
+                for step in range(1, grid.M1_REACH + 1):
                     if column + step not in self.m1_columns:
                         continue
-                    mine = [self.v_edge[(column, row, net)] for net in self.nets]
-                    theirs = [self.v_edge[(column + step, row, net)] for net in self.nets]
-                    for index, net in enumerate(self.nets):
-                        m.AddAtMostOne([mine[index]] + [edge for position, edge in enumerate(theirs) if position != index])
-                        if step >= 3:
-                            m.AddBoolOr([mine[index].Not(), theirs[index].Not(),
-                                         self.v_edge[(column + 1, row, net)]])
+                    theirs_any = self.v_any[(column + step, row)]
+                    for net in self.use[(column, row)]:
+                        mine = self.v_edge.get((column, row, net))
+                        if mine is None:
+                            continue
+                        theirs = self.v_edge.get((column + step, row, net))
+                        m.Add(mine + theirs_any - (theirs if theirs is not None else 0) <= 1)
+                        if step >= 3 and theirs is not None:
+                            m.AddBoolOr([mine.Not(), theirs.Not(), self.v_edge[(column + 1, row, net)]])
         for net in SUPPLIES:
             for column in self.m1_columns:
                 for step in (3, 4):
-                    if (column + step, net) in self.rail_edge:
-                        m.AddBoolOr([self.rail_edge[(column, net)].Not(), self.rail_edge[(column + step, net)].Not(),
-                                     self.rail_edge[(column + 1, net)]])
+                    if (column, net) in self.rail_edge and (column + step, net) in self.rail_edge:
+                        middle = self.rail_edge.get((column + 1, net))
+                        m.AddBoolOr([self.rail_edge[(column, net)].Not(), self.rail_edge[(column + step, net)].Not()]
+                                    + ([middle] if middle is not None else []))
 
     def clear_of_verticals(self, literal, column, row, net, steps, below=True, above=True):
         """A shape that overhangs a row's wire forbids same-net verticals close beside it (M1.b notch)."""
@@ -351,15 +298,20 @@ class CellModel:
 
     def landing(self, column, row, net, half):
         """Literals for a Metal1 run of half columns either side of column, all of net."""
-        if any((column + offset, row) not in self.use for offset in (-half, half)):
-            return None
         needed = []
         for offset in range(-half, half + 1):
-            needed.append(self.use[(column + offset, row)][net])
+            literal = self.use.get((column + offset, row), {}).get(net)
+            if literal is None:
+                return None
+            needed.append(literal)
             if offset < half:
-                needed.append(self.h_edge[(column + offset, row, net)])
+                edge = self.h_edge.get((column + offset, row, net))
+                if edge is None:
+                    return None
+                needed.append(edge)
         return needed
 
+    # Via1 and Metal2
     def _metal2(self):
         m = self.m
         self.track_columns = [x // tp.X_STEP for x in tp.track_columns(self.width)]
@@ -367,8 +319,8 @@ class CellModel:
         self.m2_id = {}
         self.m2_edge = {}
         self.via = {}
-        routed = self.signal_nets
         for column in self.track_columns:
+            routed = [net for net in self.nets_at(column) if net not in SUPPLIES]
             for row in range(len(ROWS)):
                 self.m2_id[(column, row)] = self.new_node()
                 literals = {}
@@ -377,7 +329,8 @@ class CellModel:
                     literals[net] = literal
                     self.node_use[net].append((self.m2_id[(column, row)], literal))
                 self.m2[(column, row)] = literals
-                m.AddAtMostOne(literals.values())
+                if literals:
+                    m.AddAtMostOne(literals.values())
             for row in range(len(ROWS)):
                 for net in routed:
                     if row + 1 < len(ROWS):
@@ -385,152 +338,177 @@ class CellModel:
                         self.implies_all(edge, [self.m2[(column, row)][net], self.m2[(column, row + 1)][net]])
                         self.m2_edge[(column, row, net)] = edge
                         self.edges[net].append((self.m2_id[(column, row)], self.m2_id[(column, row + 1)], edge))
-                    landing = self.landing(column, row, net, VIA_HALF)
+                    landing = self.landing(column, row, net, grid.VIA_HALF)
                     if landing is None:
                         continue
                     via = m.NewBoolVar(f"via_{column}_{row}_{net}")
                     self.implies_all(via, landing + [self.m2[(column, row)][net]])
-                    self.clear_of_verticals(via, column, row, net, PAD_NOTCH)
+                    self.clear_of_verticals(via, column, row, net, grid.PAD_NOTCH)
                     self.via[(column, row, net)] = via
                     self.edges[net].append((self.m2_id[(column, row)], self.node_id[(column, row)], via))
-            # M2.b between rows, M2.d by two nodes at least
+            # pieces span two nodes at least (M2.d); other nets keep M2.b between capped ends
             for row in range(len(ROWS)):
                 for net in routed:
                     below = self.m2_edge.get((column, row - 1, net))
                     above = self.m2_edge.get((column, row, net))
                     m.AddBoolOr([self.m2[(column, row)][net].Not()] + [edge for edge in (below, above) if edge is not None])
-                    if row + 1 < len(ROWS):
-                        upper = self.m2[(column, row + 1)]
+                    for apart in range(1, grid.METAL2_APART):
+                        if row + apart >= len(ROWS):
+                            continue
+                        upper = self.m2[(column, row + apart)]
                         m.AddAtMostOne([self.m2[(column, row)][net]] + [upper[name] for name in upper if name != net])
-                        m.AddBoolOr([self.m2[(column, row)][net].Not(), upper[net].Not(), self.m2_edge[(column, row, net)]])
+                        if apart == 1:
+                            m.AddBoolOr([self.m2[(column, row)][net].Not(), upper[net].Not(),
+                                         self.m2_edge[(column, row, net)]])
 
+    # poly band and gate contacts
     def _band(self):
         m = self.m
-        low = 4
-        high = (self.width - 155) // 40
-        self.band_positions = range(low, high + 1)
+        band_low, band_high = grid.band_range(self.width)
         self.occ = {}
-        self.band_id = {}
-        for h in self.band_positions:
-            self.band_id[h] = self.new_node()
-            literals = {}
-            for net in self.gate_nets:
-                literal = m.NewBoolVar(f"poly_{h}_{net}")
-                literals[net] = literal
-                self.node_use[net].append((self.band_id[h], literal))
-            self.occ[h] = literals
-            if literals:
-                m.AddAtMostOne(literals.values())
-        for h in self.band_positions:
-            for step in range(1, BAND_SPACE):
+        for h in range(band_low, band_high + 1):
+            here = [net for net in self.gate_nets if self.window[net][0] <= h // 2 and (h + 1) // 2 <= self.window[net][1]]
+            self.occ[h] = {net: m.NewBoolVar(f"poly_{h}_{net}") for net in here}
+            if len(here) > 1:
+                m.AddAtMostOne(self.occ[h].values())
+        for h, literals in self.occ.items():
+            for step in range(1, grid.BAND_SPACE):
                 other = self.occ.get(h + step)
-                if other is None:
+                if not other:
                     continue
-                for net in self.gate_nets:
-                    m.AddAtMostOne([self.occ[h][net]] + [other[name] for name in other if name != net])
-                    if step >= 2:
-                        m.AddBoolOr([self.occ[h][net].Not(), other[net].Not(), self.occ[h + 1][net]])
-            if h + 1 in self.occ:
-                for net in self.gate_nets:
-                    edge = self.and_of([self.occ[h][net], self.occ[h + 1][net]], f"pe_{h}_{net}")
-                    self.edges[net].append((self.band_id[h], self.band_id[h + 1], edge))
-
+                for net, literal in literals.items():
+                    strangers = [other[name] for name in other if name != net]
+                    if strangers:
+                        m.AddAtMostOne([literal] + strangers)
+                    if step >= 2 and net in other:
+                        m.AddBoolOr([literal.Not(), other[net].Not(), self.occ[h + 1][net]])
         # gates enter the band at their own column
         for device in self.cell.devices:
             for column, literal in self.at[device.name].items():
-                h = 2 * column + 1
-                if h not in self.occ:
+                poly = self.occ.get(2 * column + 1, {}).get(device.gate)
+                if poly is None:
                     m.Add(literal == 0)
-                    continue
-                m.AddImplication(literal, self.occ[h][device.gate])
+                else:
+                    m.AddImplication(literal, poly)
+        self.band_id = {h: self.new_node() for h in self.occ}
+        for h, literals in self.occ.items():
+            for net, literal in literals.items():
+                self.node_use[net].append((self.band_id[h], literal))
+            if h + 1 in self.occ:
+                for net, literal in literals.items():
+                    upper = self.occ[h + 1].get(net)
+                    if upper is not None:
+                        edge = self.and_of([literal, upper], f"pe_{h}_{net}")
+                        self.edges[net].append((self.band_id[h], self.band_id[h + 1], edge))
 
         # gate contacts on the band, under a Metal1 bar across the gap rows
         self.gate_contact = {}
         for column in self.m1_columns:
+            span = [2 * column + offset for offset in range(-grid.BAND_CONTACT, grid.BAND_CONTACT + 1)]
             for net in self.gate_nets:
-                span = [2 * column + offset for offset in range(-BAND_CONTACT, BAND_CONTACT + 1)]
-                if any(h not in self.occ for h in span):
+                if any(net not in self.occ.get(h, {}) for h in span):
+                    continue
+                bar = [self.v_edge.get((column, row, net)) for row in range(GAP_LOW, GAP_HIGH)]
+                if any(edge is None for edge in bar):
                     continue
                 contact = m.NewBoolVar(f"gc_{column}_{net}")
                 self.implies_all(contact, [self.occ[h][net] for h in span])
-                self.implies_all(contact, [self.v_edge[(column, row, net)] for row in range(GAP_LOW, GAP_HIGH)])
+                self.implies_all(contact, bar)
                 self.gate_contact[(column, net)] = contact
                 self.edges[net].append((self.band_id[2 * column], self.node_id[(column, GAP_LOW)], contact))
         # Cnt.b between gate contacts
-        reach = _steps(value("Cnt.a") + value("Cnt.b"), tp.X_STEP)
         for column in self.m1_columns:
-            window = [literal for (other, net), literal in self.gate_contact.items() if column <= other < column + reach]
+            window = [literal for (other, net), literal in self.gate_contact.items()
+                      if column <= other < column + grid.CONTACT_SPACE]
             if len(window) > 1:
                 m.AddAtMostOne(window)
 
+    # diffusion contacts
     def _contacts(self):
         """Diffusion contacts follow the placement; each is a terminal of its net."""
         m = self.m
         self.terminal_node = {}
         self.contact_at = {}
-        devices = {device.name: device for device in self.cell.devices}
-        plain_left = {name: [] for name in devices}
-        plain_right = {name: [] for name in devices}
+        plain_left = {name: [] for name in self.devices}
+        plain_right = {name: [] for name in self.devices}
         for (left, right), literal in self.plain.items():
             plain_right[left].append(literal)
             plain_left[right].append(literal)
 
         for device in self.cell.devices:
-            rows = device_rows(device)
+            rows = grid.device_rows(device)
             for side, offset, plains in (("left", -3, plain_left[device.name]), ("right", 4, plain_right[device.name])):
                 node = self.new_node()
                 self.terminal_node[(device.name, side)] = node
                 contacted = self.or_of(plains, f"plainside_{device.name}_{side}").Not()
-                for flipped in (0, 1):
-                    net = self.side_net(device, side, flipped)
+                for flipped in self.flip_values[device.name]:
+                    net = grid.side_net(device, side, flipped)
                     flip = self.flip[device.name] if flipped else self.flip[device.name].Not()
                     for column, at in self.at[device.name].items():
                         spot = column + offset
                         here = self.and_of([at, flip, contacted], f"dc_{device.name}_{side}_{flipped}_{column}")
-                        if (spot, rows[0]) not in self.use:
+                        needed = [self.use.get((spot, row), {}).get(net) for row in rows]
+                        needed += [self.v_edge.get((spot, row, net)) for row in rows[:-1]]
+                        if any(literal is None for literal in needed):
                             m.Add(here == 0)
                             continue
-                        self.contact_at.setdefault((device.kind, spot, net, tuple(rows)), []).append(here)
-                        self.implies_all(here, [self.v_edge[(spot, row, net)] for row in rows[:-1]])
-                        self.implies_all(here, [self.use[(spot, row)][net] for row in rows])
-                        self.clear_of_verticals(here, spot, rows[0], net, CAP_NOTCH, above=False)
-                        self.clear_of_verticals(here, spot, rows[-1], net, CAP_NOTCH, below=False)
+                        self.contact_at.setdefault((device.kind, spot, net, rows), []).append(here)
+                        self.implies_all(here, needed)
+                        self.clear_of_verticals(here, spot, rows[0], net, grid.CAP_NOTCH, above=False)
+                        self.clear_of_verticals(here, spot, rows[-1], net, grid.CAP_NOTCH, below=False)
+                        if len(rows) == 1:
+                            self._single_contact_area(here, spot, rows[0], net)
                         self.edges[net].append((node, self.node_id[(spot, rows[0])], here))
             gate_node = self.new_node()
             self.terminal_node[(device.name, "gate")] = gate_node
             for column, at in self.at[device.name].items():
                 h = 2 * column + 1
-                if h in self.band_id:
+                if device.gate in self.occ.get(h, {}):
                     self.edges[device.gate].append((gate_node, self.band_id[h], at))
 
         # shared diffusion joins the two terminals
         for (left, right), share in self.share.items():
             for flipped in (0, 1):
-                net = self.side_net(devices[left], "right", flipped)
+                net = grid.side_net(self.devices[left], "right", flipped)
                 flip = self.flip[left] if flipped else self.flip[left].Not()
                 joined = self.and_of([share, flip], f"join_{left}_{right}_{flipped}")
                 self.edges[net].append((self.terminal_node[(left, "right")], self.terminal_node[(right, "left")], joined))
 
+    def _single_contact_area(self, here, column, row, net):
+        """A strip with one Cont needs a wire to the next track or a run along its own (M1.d)."""
+        options = [self.v_edge.get((column, row, net)), self.v_edge.get((column, row - 1, net))]
+        for start in range(column - grid.SINGLE_RUN, column + 1):
+            run = [self.h_edge.get((start + step, row, net)) for step in range(grid.SINGLE_RUN)]
+            if all(edge is not None for edge in run):
+                options.append(self.and_of(run))
+        options = [option for option in options if option is not None]
+        self.m.AddBoolOr(options + [here.Not()])
+
+    # pins
     def _pins(self):
         self.access = {}
-        for net in self.signal_nets:
-            if net not in self.cell.ports:
+        self.short_pins = []
+        for net in self.nets:
+            if net in SUPPLIES or net not in self.cell.ports:
                 continue
             candidates = []
             for column in self.track_columns:
                 for row in range(len(ROWS)):
-                    landing = self.landing(column, row, net, ACCESS_HALF)
+                    landing = self.landing(column, row, net, grid.ACCESS_HALF)
                     if landing is None:
                         continue
                     literal = self.m.NewBoolVar(f"acc_{column}_{row}_{net}")
                     self.implies_all(literal, landing)
-                    self.clear_of_verticals(literal, column, row, net, PAD_NOTCH)
+                    self.clear_of_verticals(literal, column, row, net, grid.PAD_NOTCH)
                     self.access[(column, row, net)] = literal
                     candidates.append(literal)
             if len(candidates) < 2:
-                raise ModelError(f"{self.cell.name}: pin {net} has {len(candidates)} Via1 access candidates at {self.sites} sites")
-            self.m.Add(sum(candidates) >= 2)
+                self.short_pins.append(net)
+                self.m.AddBoolOr([])
+            else:
+                self.m.Add(sum(candidates) >= 2)
 
+    # connectivity
     def _anchors(self):
         """Fixes one node of each net that every other piece of the net must reach."""
         self.anchor = {}
@@ -605,27 +583,75 @@ class CellModel:
                 contacts = [literal for (column, other), literal in self.gate_contact.items() if other == net]
                 m.AddBoolOr(contacts)
         # a used Metal1 node that is no contact spot has a wire of its net
+        via_at = {}
+        for (column, row, net), literal in self.via.items():
+            via_at.setdefault((column, row, net), []).append(literal)
         for (column, row), literals in self.use.items():
             for net, literal in literals.items():
                 incident = [self.h_edge.get((column, row, net)), self.h_edge.get((column - 1, row, net)),
                             self.v_edge.get((column, row, net)), self.v_edge.get((column, row - 1, net)),
                             self.rail_edge.get((column, net))]
-                incident += [literal2 for (c2, r2, n2), literal2 in self.via.items() if (c2, r2, n2) == (column, row, net)]
+                incident += via_at.get((column, row, net), [])
                 incident = [edge for edge in incident if edge is not None]
                 m.AddBoolOr(incident + [literal.Not()])
 
     def _objective(self):
-        m = self.m
         metal2 = sum(self.m2_edge.values()) if self.m2_edge else 0
         vias = sum(self.via.values()) if self.via else 0
         contacts = sum(self.gate_contact.values()) if self.gate_contact else 0
         wire = sum(self.h_edge.values()) + sum(self.v_edge.values()) + sum(self.rail_edge.values())
         poly = sum(literal for literals in self.occ.values() for literal in literals.values())
-        self.objective_terms = (metal2, vias + contacts, wire + poly)
         self.objective_expression = WEIGHT_METAL2 * metal2 + WEIGHT_VIA * (vias + contacts) + wire + poly
-        m.Minimize(self.objective_expression)
+        self.m.Minimize(self.objective_expression)
 
     # solve
+    def solve(self, limits, workers, seed, assumptions=(), metal2=True, plain_first=True):
+        """Returns the status name, the drawn solution when routed, and the solver's counts.
+
+        A first routing is looked for by one worker, at first without Metal2, which most cells do not
+        need, and then with it unless metal2 is false. Only the second search can prove a placement
+        unroutable, so a solve that is meant as a proof may skip the first (plain_first false). The routing
+        found is then improved from a hint by the given workers.
+        """
+        find, improve = limits
+        counts = {"deterministic_time": 0.0, "solves": 0}
+
+        def run(model, limit, workers):
+            solver, status = run_solver(model, limit, workers, seed, assumptions)
+            counts["deterministic_time"] = round(counts["deterministic_time"] + solver.deterministic_time, 3)
+            counts["solves"] += 1
+            return solver, status
+
+        status = None
+        if plain_first or not metal2:
+            plain = self.m.clone()
+            plain.clear_objective()
+            for literals in self.m2.values():
+                for literal in literals.values():
+                    plain.Add(literal == 0)
+            solver, status = run(plain, find, 1)
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE) and metal2:
+            plain = self.m.clone()
+            plain.clear_objective()
+            solver, status = run(plain, find, 1)
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return solver.StatusName(status), None, counts
+
+        first = solver
+        self.m.ClearHints()
+        for index in range(len(self.m.Proto().variables)):
+            variable = self.m.GetIntVarFromProtoIndex(index)
+            self.m.AddHint(variable, first.Value(variable))
+        solver, status = run(self.m, improve, workers)
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            solution = Solution(self.sites, solver.StatusName(status), solver.ObjectiveValue(), solver.BestObjectiveBound())
+        else:
+            # the improvement found nothing within its count; keep the first routing
+            solver = first
+            solution = Solution(self.sites, "FEASIBLE", float(first.Value(self.objective_expression)), 0.0)
+        self._read(solver, solution)
+        return solution.status, solution, counts
+
     def _reached(self, solver):
         """Graph nodes of each net that connect to its anchor in a solution."""
         value_of = solver.BooleanValue
@@ -649,70 +675,6 @@ class CellModel:
             reached[net] = piece
         return reached
 
-    def _run(self, workers, limit, objective=True, metal2=True):
-        solver = cp_model.CpSolver()
-        parameters = solver.parameters
-        parameters.random_seed = SEED
-        parameters.num_workers = workers
-        parameters.interleave_search = workers > 1
-        parameters.max_deterministic_time = max(limit, 0.01)
-        # presolve probing and symmetry detection took half the wall time on the inverters
-        parameters.cp_model_probing_level = 0
-        parameters.symmetry_level = 0
-        if objective and metal2:
-            return solver, solver.Solve(self.m)
-        restricted = self.m.clone()
-        if not objective:
-            restricted.clear_objective()
-        if not metal2:
-            for literals in self.m2.values():
-                for literal in literals.values():
-                    restricted.Add(literal == 0)
-        return solver, solver.Solve(restricted)
-
-    def solve(self, first_limit=FIRST_LIMIT, improve_limit=IMPROVE_LIMIT):
-        """A first solution on one worker, then improvement from it as a hint."""
-        solution = Solution(self.sites, "UNKNOWN")
-        totals = {"conflicts": 0, "branches": 0, "deterministic_time": 0.0}
-
-        def account(solver):
-            totals["conflicts"] += solver.NumConflicts()
-            totals["branches"] += solver.NumBranches()
-            totals["deterministic_time"] = round(totals["deterministic_time"] + solver.deterministic_time, 3)
-
-        # first solution: without Metal2, which most cells do not need, then with it
-        solver, status = self._run(1, first_limit, objective=False, metal2=False)
-        account(solver)
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            solver, status = self._run(1, first_limit, objective=False)
-            account(solver)
-        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            self._hint(solver)
-            first = solver
-            solver, status = self._run(WORKERS, improve_limit)
-            account(solver)
-            if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-                # the improvement found nothing better within its count; keep the first solution
-                solver, status = first, cp_model.FEASIBLE
-                solution.status = "FEASIBLE"
-                solution.objective = float(solver.Value(self.objective_expression))
-                solution.bound = 0.0
-            else:
-                solution.status = solver.StatusName(status)
-                solution.objective = solver.ObjectiveValue()
-                solution.bound = solver.BestObjectiveBound()
-            self._read(solver, solution)
-        else:
-            solution.status = solver.StatusName(status)
-        solution.counts = {**totals, **solution.counts}
-        return solution
-
-    def _hint(self, solver):
-        self.m.ClearHints()
-        for index in range(len(self.m.Proto().variables)):
-            variable = self.m.GetIntVarFromProtoIndex(index)
-            self.m.AddHint(variable, solver.Value(variable))
-
     def _read(self, solver, solution):
         """Reads the solution, leaving out metal and poly that reach no terminal."""
         value_of = solver.BooleanValue
@@ -722,8 +684,9 @@ class CellModel:
             return net in reached and all(node in reached[net] for node in nodes)
 
         removed = 0
-        for device in self.cell.devices:
-            solution.devices[device.name] = (solver.Value(self.gate[device.name]), value_of(self.flip[device.name]))
+        for name in self.at:
+            gate = next(column for column, literal in self.at[name].items() if value_of(literal))
+            solution.devices[name] = (gate, value_of(self.flip[name]))
         for (left, right), share in self.share.items():
             if value_of(share):
                 solution.shares.append((left, right, not value_of(self.plain[(left, right)])))
@@ -775,16 +738,3 @@ class CellModel:
             if value_of(literal) and kept(net, self.node_id[(column, row)]):
                 solution.access.append((column, row, net))
         solution.counts["floating_removed"] = removed
-
-
-def minimum_sites(cell, recipe):
-    """A lower bound on the width from the longer diffusion row."""
-    if not cell.devices:
-        return recipe.sites
-    longest = 0
-    for kind in ("n", "p"):
-        count = sum(1 for device in cell.devices if device.kind == kind)
-        if count:
-            span = 3 + CONTACT_CLEAR + (count - 1) * plain_pitch() + 4 + CONTACT_CLEAR
-            longest = max(longest, span)
-    return max(1, _steps(longest * tp.X_STEP, tp.SITE_WIDTH))

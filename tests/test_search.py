@@ -1,0 +1,147 @@
+"""The width search: exact cuts, undecided widths and routings, counts, and the status it writes."""
+
+from pathlib import Path
+
+import pytest
+from ortools.sat.python import cp_model
+
+from rhcells import build
+from rhcells.place import Placement, PlaceModel
+from rhcells.route import RouteModel
+from rhcells.schematic import read_recipe, read_schematic
+
+CASES = Path(__file__).parent / "cases"
+SOLVED = ("OPTIMAL", "FEASIBLE")
+
+
+def load(name):
+    return read_schematic(CASES / f"{name}.spice"), read_recipe(CASES / f"{name}.toml")
+
+
+def break_placement(right):
+    """tc_break at six sites: both inverters unflipped, the right one's gates at the given column."""
+    devices = {"XMN1": (8, False), "XMP1": (8, False), "XMN2": (right, False), "XMP2": (right, False)}
+    return Placement(6, devices, [])
+
+
+def feasible(place, placement):
+    """Status of the placement model with one placement fixed."""
+    m = place.m.clone()
+    m.clear_objective()
+    for literal, value in place.assignment(placement):
+        m.Add(literal == int(value))
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    solver.parameters.max_deterministic_time = 10.0
+    return solver.StatusName(solver.Solve(m))
+
+
+# a cut removes exactly the placement that was proved unroutable
+
+@pytest.fixture(scope="module")
+def break_whole():
+    cell, recipe = load("tc_break")
+    return RouteModel(cell, recipe, 6)
+
+
+def test_moved_break_routes_where_the_first_does_not(break_whole):
+    # the right inverter one column further right leaves a column too crowded to route
+    first, moved = break_placement(24), break_placement(23)
+    assert break_whole.solve((10.0, 0.01), 2, 1, break_whole.assumptions(first))[0] == "INFEASIBLE"
+    assert break_whole.solve((10.0, 0.01), 2, 1, break_whole.assumptions(moved))[0] in SOLVED
+
+    # and so no cut on the flips and shares alone may follow from the first
+    relaxed = break_whole.solve((10.0, 0.01), 2, 1, break_whole.assumptions(first, columns=False))[0]
+    assert relaxed != "INFEASIBLE"
+
+
+@pytest.mark.parametrize("cut, kept", [(24, 23), (23, 24)])
+def test_cut_excludes_exactly_one_placement(cut, kept):
+    place = PlaceModel(*load("tc_break"), 6)
+    assert feasible(place, break_placement(cut)) in SOLVED
+    assert feasible(place, break_placement(kept)) in SOLVED
+
+    place.cut(break_placement(cut))
+    assert feasible(place, break_placement(cut)) == "INFEASIBLE"
+    assert feasible(place, break_placement(kept)) in SOLVED
+
+
+def test_cut_on_flips_and_shares_takes_every_column():
+    place = PlaceModel(*load("tc_break"), 6)
+    place.cut(break_placement(24), columns=False)
+    assert feasible(place, break_placement(23)) == "INFEASIBLE"
+    flipped = break_placement(23)
+    flipped.devices["XMN2"] = (23, True)
+    assert feasible(place, flipped) in SOLVED
+
+
+# undecided widths and routings never end the search
+
+def status_of(result, name):
+    assert result.code == 0, result.stderr
+    return build.read_status(result.out / "gds" / f"{name}.status")
+
+
+def test_undecided_width_goes_on(builder, tmp_path):
+    result = builder(tmp_path, ["tc_break"], placements=1, explore=0, whole_limit=1.0)
+    status = status_of(result, "tc_break")
+    widths = {width["sites"]: width for width in status["width"]}
+
+    assert status["status"] in SOLVED
+    assert widths[5]["status"] == "UNKNOWN"
+    assert "1 placements tried" in widths[5]["note"]
+    assert status["sites"] > 5
+    assert status["least_width_proved"] is False
+    assert (tmp_path / "lef" / "tc_break.lef").exists()
+
+
+def test_undecided_routing_is_cut(builder, tmp_path):
+    result = builder(tmp_path, ["tc_inv"], route_limit=1e-4, whole_limit=1e-4, placements=2)
+    status = status_of(result, "tc_inv")
+
+    assert status["status"] == "UNKNOWN"
+    assert status["least_width_proved"] is False
+    results = [attempt["result"] for attempt in status["placement"]]
+    assert "cut, routing undecided" in results
+    assert "routed" not in results
+    # every width up to the recipe's last was tried
+    assert [width["sites"] for width in status["width"]][-1] == read_recipe(CASES / "tc_inv.toml").max_sites
+    assert not (tmp_path / "gds" / "tc_inv.gds").exists()
+
+
+@pytest.mark.parametrize("placements, expected", [(2, "UNKNOWN"), (4, "INFEASIBLE")])
+def test_placement_count_runs_out(builder, tmp_path, placements, expected):
+    # tc_tight has four flip combinations at three sites, each unroutable at any column
+    result = builder(tmp_path, ["tc_tight"], placements=placements)
+    status = status_of(result, "tc_tight")
+
+    assert status["status"] == expected
+    assert len(status["placement"]) == placements
+    if expected == "UNKNOWN":
+        assert "more are left" in status["width"][0]["note"]
+
+
+# the status of every cell
+
+def test_status_records_builds_solves_and_placements(built):
+    from conftest import SESSION_CELLS
+
+    for name in SESSION_CELLS:
+        status = build.read_status(built.out / "gds" / f"{name}.status")
+        for key in ("builds", "solves", "placements", "charged", "count", "least_width_proved"):
+            assert key in status, (name, key)
+        if name == "tc_fill":
+            continue
+        assert status["builds"] >= 1 and status["solves"] >= 1
+        assert status["placements"] == len(status.get("placement", []))
+        for width in status["width"]:
+            assert "status" in width
+            if "placement_constraints" in width:
+                assert width["placement_variables"] > 0
+        for attempt in status.get("placement", []):
+            assert attempt["window_variables"] > 0 and attempt["window_constraints"] > 0
+            assert attempt["window_status"] in ("OPTIMAL", "FEASIBLE", "INFEASIBLE", "UNKNOWN")
+        if status["status"] in SOLVED:
+            assert status["placement"][-1]["result"] in ("routed", "kept the earlier routing", "routed without Metal2")
+            assert status["objective"] >= status["bound"]

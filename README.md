@@ -3,12 +3,12 @@
 An upset-tolerant standard-cell library for the read-out timing of a space instrument, on the
 1.2 V devices of IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos). The cells use the reduced-sensitive-range
 (RSR) structure, in which the middle diffusions of each stacked pair are tied by metal, ported from
-FD-SOI to bulk on our own 5.04 um row. Every cell is placed and routed inside by one exact CP-SAT
-model (OR-Tools) and drawn with klayout.db.
+FD-SOI to bulk on our own 5.04 um row. Every cell is placed and routed inside by two exact CP-SAT
+models (OR-Tools), one for placement and one for routing, linked by cuts, and drawn with klayout.db.
 
 This release holds the row template, the generator, the RSR and plain stacked inverters
-(rh_inv_rsr_1, rh_inv_stack_1) and the fill cells (rh_fill_1, _2, _4, _8), with their LEF, Liberty
-at typ_1p20V_25C and slow_1p08V_125C, and Verilog. What is not met yet is listed in signoff/pending.
+(rh_inv_rsr_1, rh_inv_stack_1), the RSR tristate inverter (rh_tinv_rsr_1) and the fill cells
+(rh_fill_1, _2, _4, _8), with their LEF, Liberty at typ_1p20V_25C and slow_1p08V_125C, and Verilog. What is not met yet is listed in signoff/pending.
 
 ## Commands
 
@@ -35,7 +35,7 @@ redraw` draws the cells again from their saved solutions without solving.
 
 | folder | content |
 |---|---|
-| rhcells/ | the Python package: rules, template, schematic reader, model, drawing, LEF writer, build, and rhcells/characterise (ngspice decks, Liberty and Verilog writers) |
+| rhcells/ | the Python package: rules, template, schematic reader, placement and routing models (place.py, route.py) and the width search (search.py), drawing, LEF writer, build, and rhcells/characterise (ngspice decks, Liberty and Verilog writers) |
 | cells/ | hand-written schematics (CELL.spice) and recipes (CELL.toml) |
 | views/ | committed LEF abstracts (views/lef), Liberty (views/lib) and Verilog (views/verilog), all generated |
 | signoff/ | sign-off configuration, locked limits and the pending list |
