@@ -1,12 +1,17 @@
 Cell generator
 ==============
 
-Each cell is placed and routed by one CP-SAT model (OR-Tools), built by ``rhcells/model.py`` from the
-hand-written schematic in ``cells/CELL.spice`` and a short recipe in ``cells/CELL.toml``. The model
-knows nothing about particular cells. Its variables are the placement of every transistor and every
-piece of poly strap, Cont, Metal1, Via1 and Metal2 that the cell may use, and its constraints are the
-kit's rule values, taken from ``rhcells/rules.py``. ``rhcells/draw.py`` then draws the solution with
-klayout.db, and ``rhcells/lef.py`` writes the LEF from the drawn shapes.
+Each cell is placed and routed by two exact CP-SAT models (OR-Tools) that are linked by cuts. The
+placement model (``rhcells/place.py``) chooses where every transistor goes. The routing model
+(``rhcells/route.py``) wires one placement with Cont, Metal1, Via1, Metal2 and the poly band. The
+width search in ``rhcells/search.py`` passes placements from the first to the second and cuts the
+ones that cannot be routed. Neither model knows any particular cell. Both take the kit's rule values
+from ``rhcells/rules.py``, and the grid steps derived from them are in ``rhcells/grid.py``.
+``rhcells/draw.py`` then draws the solution with klayout.db, and ``rhcells/lef.py`` writes the LEF from
+the drawn shapes.
+
+We started with one joint model. It solved the two inverters, but it did not reach ten devices, and
+most of its size was the routing grid repeated for every net over the whole cell.
 
 The recipe
 ----------
@@ -23,11 +28,18 @@ The recipe
    devices = ["XMN1", "XMN2"]
    d = 0.43
 
+   [function]
+   Y = "!A"
+
 A ``[[pair]]`` fixes the gate-to-gate distance D of a stacked pair, which must then share its middle
 diffusion. Both inverters use D = 0.43 um, the least that fits a contact between the gates
 (Cnt.f on both sides of a 0.16 um Cont asks 0.38, and the 0.08 um grid rounds it up), so that the
-stacked and RSR inverters differ only by the mid tie. A cell without devices (fill) gives ``sites``
-instead.
+stacked and RSR inverters differ only by the mid tie. A three-state output adds a ``[three_state]``
+table (``Z = "!EN"``). A cell without devices (fill) gives ``sites`` instead.
+
+Before anything is solved, every device is checked against the template. A device whose length is
+not 0.13 um, that is too narrow for one diffusion contact (under 0.30 um) or too wide for its region
+stops the build with one error that names it.
 
 Grids
 -----
@@ -40,8 +52,8 @@ Metal2 nodes lie on the Metal2 tracks (every sixth column, from column 3) at the
 in the gap between the wells is indexed in 40 nm steps, so a gate centre and a contact centre are both
 band positions.
 
-Variables and constraints
--------------------------
+Placement model
+---------------
 
 .. list-table::
    :header-rows: 1
@@ -50,31 +62,61 @@ Variables and constraints
    * - part
      - variables
      - constraints and the rules they come from
-   * - placement
+   * - rows
      - a gate column and a flip per device; for each ordered pair in a row, whether the second follows
        the first, whether they share a diffusion, and whether that shared diffusion is left without a
-       contact
+       contact (a plain share)
      - a Hamiltonian path through each row (AddCircuit); shared nets must agree; a shared diffusion is
-       left uncontacted exactly when its net has no other terminal; pitch 4 (Gat.b) or 7 (Cnt.f),
-       or the recipe's D; 14 columns between unshared neighbours (Act.b); contacts at least 4 columns
-       from a cell side (Act.b across the abutment)
-   * - gate access
-     - poly band occupancy by net, gate contacts by column and net
-     - every gate enters the band at its own column; other nets' poly at least 8 steps away (Gat.b);
-       a net's poly within 7 steps is one strap (no notch); a gate contact takes 3 steps of poly on
-       either side (Cnt.d) and a Metal1 bar across tracks 2.10 and 2.52; gate contacts 5 columns apart
-       (Cnt.b)
+       left uncontacted exactly when its net has no other terminal; pitch 4 (Gat.b) or 7 (Cnt.f), or the
+       recipe's D; 14 columns between unshared neighbours (Act.b); contacts at least 4 columns from a
+       cell side (Act.b across the abutment)
+   * - poly band
+     - occupancy by net at every band position
+     - every gate enters the band at its own column; other nets' poly at least 8 steps away (Gat.b); a
+       net's poly within 7 steps is one strap (no notch); every gate reaches, along its strap, a spot
+       with 3 steps of poly on either side for a gate contact (Cnt.d)
+   * - column capacity
+     - for each signal net and column, whether the net has terminals on both sides and whether it
+       needs a Metal1 node there
+     - the nets that need a node at a column, plus the extra rows of the contact strips there, fit in
+       the 9 Metal1 tracks; a strip within 4 columns (M1.b) takes its rows from every other net; a net
+       carried across a column by its poly strap needs no node there
+
+The capacity constraint is a necessary condition for any routing, because Metal2 runs only vertically
+and every net that crosses a column must do so on Metal1 or on its strap. It removes no routable
+placement. The objective is the summed horizontal span of the signal nets' terminals, then the band
+length. The band found here only shows that one exists; the router draws its own.
+
+Routing model
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - part
+     - variables
+     - constraints and the rules they come from
    * - Metal1
      - node use by net, horizontal and vertical edges by net, edges from the rails
      - one net per node; nodes of other nets at least 5 columns apart in a row and vertical wires of
        other nets at least 5 columns apart (M1.b with 0.16 um wires); a net's nodes 3 or 4 columns apart
        in a row are joined (no notch); no wire closer than 3 columns to a cell side
+   * - diffusion contacts
+     - one strip per contacted diffusion, placed by the placement
+     - a strip covers the contact rows of its device (Cnt.c) with 50 nm end caps (M1.c1), and keeps
+       same-net vertical wires 3 to 4 columns away (M1.b notch). A strip with one Cont meets M1.d only
+       with a wire to the next track or a run of 4 columns along its own, and that run is a variable
+   * - poly band and gate contacts
+     - band occupancy by net, gate contacts by column and net
+     - as in the placement model; a gate contact takes 3 steps of poly on either side (Cnt.d) and a
+       Metal1 bar across tracks 2.10 and 2.52; gate contacts 5 columns apart (Cnt.b)
    * - Via1 and Metal2
      - Metal2 node use and edges by net on the tracks, Via1 by track, row and net
-     - a Via1 lands on 7 Metal1 nodes of its net (V1.c, V1.c1 and M1.d); Metal2 pieces span two rows
-       at least (M2.d); other nets are two rows apart on a track (M2.b); a Via1 pad keeps same-net
-       vertical wires 3 to 5 columns away, and a contact strip's end cap 3 to 4 columns away (M1.b
-       notches)
+     - a Via1 lands on 7 Metal1 nodes of its net (V1.c, V1.c1 and M1.d); Metal2 is 0.20 wide (M2.a,
+       M2.c) and ends 155 nm past its last node, which covers M2.c1 and makes a two-node piece meet
+       M2.d; pieces span two rows at least; other nets on a track keep two rows apart, because their
+       capped ends are then 0.53 um apart against M2.b, while one row leaves 0.11 um
    * - pins
      - access points by track, row and net
      - each signal pin has two or more, each on 5 Metal1 nodes of its net centred on a Metal2 track
@@ -83,26 +125,75 @@ Variables and constraints
      - flow from one anchor of each net (its rail, its first gate, or its first diffusion terminal)
        reaches every terminal and every pin access point
 
-The objective is lexicographic by weights: width first, because widths are tried from the least one
-upwards, then Metal2 edges (weight 100,000), then Via1 and gate contacts (100), then Metal1 edges and
-poly band steps (1). Metal1 or poly that the flow does not need and that reaches no terminal is left
-out of the drawing; the status file counts it.
+The objective is lexicographic by weights: Metal2 edges first (weight 100,000), then Via1 and gate
+contacts (100), then Metal1 edges and poly band steps (1). Metal1 or poly that reaches no terminal is
+left out of the drawing, and the status counts it.
 
-Solving
--------
+On a placement, each net exists only in its window: the columns of its terminals and one site (6
+columns) either side, widened for a pin until it holds two access points. The whole-cell routing model
+of a width has every net everywhere and leaves the placement free. It is built once for a width, and
+each placement is fixed on it by assumptions, so it costs a solve and not a build.
 
-For each width from a lower bound up to the recipe's ``max_sites``, the model is built and solved in
-two steps. First one worker looks for any solution, at first with Metal2 switched off and then with it.
-INFEASIBLE moves on to the next width. A solution found is then given as a hint to an optimisation with
-two workers in CP-SAT's interleaved mode. Presolve probing and symmetry detection are switched off in
-both steps, because on the inverters they took about half of the wall time and bought nothing. The seed (1), the worker counts and both limits are
-constants of ``rhcells/model.py`` and are deterministic time, never seconds, so a rebuild gives the
-same GDS and LEF on every machine.
+The search
+----------
 
-``build/gds/CELL.status`` records the status, width, objective, bound, gap and the solver's counts for
-every width tried. A cell that is infeasible up to ``max_sites``, or whose limit runs out without a
-solution, gets its status and no views, and the build goes on with the other cells and lists it at the
-end. A missing or unreadable status file fails the build. There is no fallback to a non-exact method.
+The search tries widths from a lower bound (the longer diffusion row at the plain pitch) up to the
+recipe's ``max_sites``. At each width:
+
+#. One worker looks for a placement, and two then shorten its span from it as a hint. INFEASIBLE
+   ends the width. A width whose placement model finds nothing within its count is undecided, and the
+   search goes on.
+#. The placement is routed in its windows. A first routing is looked for without Metal2, which most
+   cells do not need, and then with it, and a routing found is improved from a hint.
+#. If the windows give no routing, the placement is routed on the whole-cell model. Only this can
+   prove it unroutable.
+#. If it is proved unroutable, the same flips and shares are tried on the whole-cell model with the
+   columns and band left free. If that is infeasible too, no column assignment of those flips and
+   shares can route, and the cut takes all of them. Otherwise the cut excludes exactly the placement
+   (its gate columns, flips, shares and breaks, at this width). Moving a spare site into a crowded
+   column can make a placement routable, so nothing wider is cut.
+#. A placement whose routing is undecided is cut as well, and the status then records that the width
+   is not proved least.
+#. When a routing needs Metal2, two more placements of the width are tried for one without it.
+
+Every build and every solve is charged to the cell's count. A solve is charged its deterministic time
+and a build 5e-5 units for each constraint, which is about its Python time on the development machine.
+The counts are constants of ``rhcells/search.py``, the same on every machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - count
+     - value
+   * - first placement
+     - 5
+   * - shorter span from the first placement
+     - 5
+   * - first routing in the windows
+     - 10
+   * - improvement of a routing
+     - 1
+   * - whole-cell routing of one placement
+     - 3
+   * - whole-cell routing for every column
+     - 3
+   * - placements for one width
+     - 4
+   * - placements looked at for a routing without Metal2
+     - 2
+   * - whole cell
+     - 300
+
+CP-SAT runs with seed 1 and two workers in its deterministic interleaved mode, so a rebuild gives the
+same GDS and LEF on every machine. Presolve probing and symmetry detection are switched off because on
+the inverters they took about half of the wall time.
+
+``build/gds/CELL.status`` records the status, width, whether the width is proved least, objective,
+bound and gap, the builds, solves and placements and the units charged, and one table for every width
+and every placement tried with the model sizes (variables and constraints), status, objective and
+time of each model. A cell whose widths are all infeasible, or whose counts run out with no routing,
+gets that status and no views, and the build goes on with the other cells and lists it at the end.
+A missing or unreadable status file fails the build. There is no fallback to a non-exact method.
 
 What the grid costs
 -------------------
@@ -114,44 +205,7 @@ is 0.43 um from its gate centre (0.405 would do), and a diffusion contact may co
 0.05 um per device plus 0.05 um at the ends, so a cell of up to ten contacted pitches loses at most one
 site to it.
 
-Results of the current build
-----------------------------
+Results
+-------
 
-The figures below are from one run of ``python -m rhcells.build --jobs 6`` on the 8-core development
-machine, read from the status files. A second run into another folder gave byte-equal GDS and equal
-LEF for every cell.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - width
-     - status
-     - objective
-     - bound
-     - gap
-     - CPU
-   * - rh_inv_stack_1
-     - 4 sites, 1.92 um
-     - FEASIBLE
-     - 153
-     - 132
-     - 14 %
-     - 82 s
-   * - rh_inv_rsr_1
-     - 5 sites, 2.40 um (4 sites proved infeasible)
-     - FEASIBLE
-     - 216
-     - 128
-     - 41 %
-     - 82 s
-
-A run of ``.ci/run`` on a clean clone restricted to two cores (``taskset -c 0,1``) built the same
-layouts, which its rebuilt check confirmed on the LEF, in 87 s of CPU for rh_inv_rsr_1 and 83 s for
-rh_inv_stack_1.
-
-The kit's sg13g2_inv_1 is 1.44 x 3.78 um (5.44 um2). Our stacked inverter takes 9.68 um2 and the RSR
-inverter 12.10 um2, because each holds four devices on a taller row with both guard bars. Both cells
-take longer than the one CPU minute we aimed for. Most of it goes to the improvement step, and neither
-cell is proved optimal within its limit, so the routing is longer than it needs to be. The width is
-optimal for both, because the smaller widths are below the lower bound or proved infeasible.
+RESULTS

@@ -47,25 +47,11 @@ def model_size(model):
     return len(proto.variables), len(proto.constraints)
 
 
-class PlaceModel:
-    def __init__(self, cell, recipe, sites):
-        self.cell = cell
-        self.recipe = recipe
-        self.sites = sites
-        self.width = sites * tp.SITE_WIDTH
-        self.columns = self.width // tp.X_STEP
-        self.m = cp_model.CpModel()
-        self.devices = {device.name: device for device in cell.devices}
-        self.gate_nets = sorted({device.gate for device in cell.devices}, key=cell.nets.index)
-        self.m1_columns = grid.metal1_columns(self.columns)
-        self._devices()
-        self._rows()
-        self._band()
-        self._strips()
-        self._capacity()
-        self._objective()
+class BooleanModel:
+    """A CP-SAT model with reified AND and OR of literals."""
 
-    # helpers
+    m: cp_model.CpModel
+
     def and_of(self, literals, name=""):
         result = self.m.NewBoolVar(name)
         for literal in literals:
@@ -82,6 +68,25 @@ class PlaceModel:
         for literal in literals:
             self.m.AddImplication(literal, result)
         return result
+
+
+class PlaceModel(BooleanModel):
+    def __init__(self, cell, recipe, sites):
+        self.cell = cell
+        self.recipe = recipe
+        self.sites = sites
+        self.width = sites * tp.SITE_WIDTH
+        self.columns = self.width // tp.X_STEP
+        self.m = cp_model.CpModel()
+        self.devices = {device.name: device for device in cell.devices}
+        self.gate_nets = sorted({device.gate for device in cell.devices}, key=cell.nets.index)
+        self.m1_columns = grid.metal1_columns(self.columns)
+        self._devices()
+        self._rows()
+        self._band()
+        self._strips()
+        self._capacity()
+        self._objective()
 
     # devices and rows
     def _devices(self):

@@ -11,7 +11,7 @@ from ortools.sat.python import cp_model
 
 from . import grid
 from . import template as tp
-from .place import model_size, run_solver
+from .place import BooleanModel, model_size, run_solver
 from .schematic import SUPPLIES
 
 ROWS = grid.ROWS
@@ -47,7 +47,7 @@ class Solution:
     counts: dict = field(default_factory=dict)
 
 
-class RouteModel:
+class RouteModel(BooleanModel):
     def __init__(self, cell, recipe, sites, placement=None, margin=WINDOW_MARGIN):
         self.cell = cell
         self.recipe = recipe
@@ -84,23 +84,6 @@ class RouteModel:
     def implies_all(self, literal, others):
         for other in others:
             self.m.AddImplication(literal, other)
-
-    def and_of(self, literals, name=""):
-        result = self.m.NewBoolVar(name)
-        for literal in literals:
-            self.m.AddImplication(result, literal)
-        self.m.AddBoolOr([literal.Not() for literal in literals] + [result])
-        return result
-
-    def or_of(self, literals, name=""):
-        result = self.m.NewBoolVar(name)
-        if not literals:
-            self.m.Add(result == 0)
-            return result
-        self.m.AddBoolOr(literals).OnlyEnforceIf(result)
-        for literal in literals:
-            self.m.AddImplication(literal, result)
-        return result
 
     def constant(self, value):
         return self.m.NewConstant(int(bool(value)))

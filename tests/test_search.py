@@ -145,3 +145,36 @@ def test_status_records_builds_solves_and_placements(built):
         if status["status"] in SOLVED:
             assert status["placement"][-1]["result"] in ("routed", "kept the earlier routing", "routed without Metal2")
             assert status["objective"] >= status["bound"]
+
+
+# column capacity
+
+def crossing_cell(count):
+    """Nets n1.. each join an NMOS left of the middle to one right of it; every gate is on G."""
+    from rhcells.schematic import Cell, Device
+
+    devices = [Device(f"XN{side}{index}", "n", f"n{index}", "G", "VSS", "VSS", 740, 130)
+               for side in ("L", "R") for index in range(1, count + 1)]
+    return Cell("tc_crossing", ["G", "VDD", "VSS"], devices)
+
+
+@pytest.mark.parametrize("count, expected", [(8, "FEASIBLE"), (9, "INFEASIBLE"), (9, "FEASIBLE without capacity")])
+def test_capacity_counts_nets_across_a_column(monkeypatch, count, expected):
+    # Every net crosses the columns just right of the last left strip (net n<count>). That strip's two
+    # Metal1 rows are closed there to the other nets, which leaves them 7 of the 9 tracks, so 8 nets
+    # fit and 9 do not. G crosses on its poly strap.
+    from rhcells.schematic import Recipe
+
+    cell = crossing_cell(count)
+    sites = 46
+    left = [7 + 14 * index for index in range(count)]
+    right = [left[-1] + 28 + 14 * index for index in range(count)]
+    devices = {}
+    for device in cell.devices:
+        index = int(device.name[3:]) - 1
+        devices[device.name] = ((left if device.name[2] == "L" else right)[index], False)
+    if expected.endswith("without capacity"):
+        monkeypatch.setattr(PlaceModel, "_capacity", lambda self: None)
+    place = PlaceModel(cell, Recipe("tc_crossing", ["G"], []), sites)
+    result = feasible(place, Placement(sites, devices, []))
+    assert (result in SOLVED) == expected.startswith("FEASIBLE"), result
