@@ -30,6 +30,7 @@ redraw` draws the cells again from their saved solutions without solving.
 - Python 3.11 with the venv module, and the IHP SG13G2 PDK under $PDK_ROOT.
 - ngspice with OSDI support (version 45 is on our machines), run with PDK=ihp-sg13g2 by the
   characteriser.
+- OpenSTA (`sta`) and Yosys, with which the tests read the three-state Liberty and Verilog.
 
 ## Layout of the repository
 
