@@ -24,7 +24,7 @@ Cell                   Function                                                 
 rh_inv_rsr_1           RSR inverter                                                              A, Y                drawn in this release
 rh_inv_stack_1         plain stacked inverter                                                    A, Y                drawn in this release
 rh_fill_1, _2, _4, _8  fill of 1, 2, 4 and 8 sites (rails, guard bars and wells only)            none                drawn in this release
-rh_tinv_rsr_1          RSR tristate inverter (Z = !A while EN = 1, high impedance while EN = 0)  A, EN, Z            planned
+rh_tinv_rsr_1          RSR tristate inverter (Z = !A while EN = 1, high impedance while EN = 0)  A, EN, Z            drawn in this release
 rh_dff_rsrld_1         low-delay RSR flip-flop, rising edge                                      D, CLK, Q           planned
 rh_buf_1               buffer of two RSR inverters                                               A, X                planned
 rh_tinv_stack_1        stacked tristate inverter, reference for the hardening study              A, EN, Z            planned
@@ -66,6 +66,26 @@ MN2     sg13_lv_nmos  0.74 um  Y, A, nmid                Y, A, mid
 MP1     sg13_lv_pmos  1.12 um  pmid, A, VDD              mid, A, VDD
 MP2     sg13_lv_pmos  1.12 um  Y, A, pmid                Y, A, mid
 ======  ============  =======  ========================  ======================
+
+The RSR tristate inverter puts an enable device between the data stack and Z
+on each side. Its data pair on A is an RSR pair with the mid tie, and EN_N
+comes from an internal RSR inverter with its own tie, emid. Every device has
+the inverters' width for its type.
+
+======  ============  =======  ========================
+Device  Type          Width    rh_tinv_rsr_1 (D, G, S)
+======  ============  =======  ========================
+MN1     sg13_lv_nmos  0.74 um  mid, A, VSS
+MN2     sg13_lv_nmos  0.74 um  nz, A, mid
+MN3     sg13_lv_nmos  0.74 um  Z, EN, nz
+MP1     sg13_lv_pmos  1.12 um  mid, A, VDD
+MP2     sg13_lv_pmos  1.12 um  pz, A, mid
+MP3     sg13_lv_pmos  1.12 um  Z, EN_N, pz
+MN4     sg13_lv_nmos  0.74 um  emid, EN, VSS
+MN5     sg13_lv_nmos  0.74 um  EN_N, EN, emid
+MP4     sg13_lv_pmos  1.12 um  emid, EN, VDD
+MP5     sg13_lv_pmos  1.12 um  EN_N, EN, emid
+======  ============  =======  ========================
 
 Every device has L = 0.13 um. The space D between the two gates of a pair is
 a cell parameter, at least 0.19 um in a plain stack and 0.43 um in an RSR
@@ -140,34 +160,54 @@ budget are sized for the real device count, and the cell stays pending
 Area and timing
 ---------------
 
-The table sets our inverters beside the kit's sg13g2_inv_1 at the typical
-corner (tt, 1.2 V, 25 C). Our figures come from one run of ``make
-characterise`` on the extracted netlists of this release, read by ``python -m
-rhcells.characterise.compare``, and the kit's from its own
-``sg13g2_stdcell_typ_1p20V_25C.lib`` read by the same command. Our areas agree
-with the lvs figure (CELL.area_um2) of ``signoff run signoff/central.toml`` on
-the same build. The fanout-of-4 delay is the mean of rise and fall into four
-times the cell's own input capacitance, at the input slew that a chain of such
-stages settles to.
+The tables set our cells beside the kit's at the typical corner (tt, 1.2 V,
+25 C). Our figures come from one characterisation of the extracted netlists of
+this release (``python -m rhcells.characterise`` on the layouts that the
+2-core generation run of doc/generator.rst drew), read by ``python -m
+rhcells.characterise.compare``. The kit's come from its own
+``sg13g2_stdcell_typ_1p20V_25C.lib``, read by the same command. Our areas
+agree with the lvs figure (CELL.area_um2) of ``signoff run
+signoff/central.toml`` on the same build. The fanout-of-4 delay is the mean
+of rise and fall into four times the cell's own input capacitance on A, at
+the input slew that a chain of such stages settles to.
 
 ===============  ===========  ==========  =========  ========  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  ============
-rh_inv_stack_1   1.92 x 5.04  9.68        191 ps     150 ps    5.02 fF        51.7 pW
-rh_inv_rsr_1     2.40 x 5.04  12.10       264 ps     202 ps    6.94 fF        80.6 pW
+rh_inv_stack_1   1.92 x 5.04  9.68        217 ps     170 ps    5.68 fF        51.7 pW
+rh_inv_rsr_1     2.40 x 5.04  12.10       258 ps     198 ps    6.80 fF        80.6 pW
 sg13g2_inv_1     1.44 x 3.78  5.44        61 ps      53 ps     2.87 fF        63.0 pW
 ===============  ===========  ==========  =========  ========  =============  ============
 
 Each of our inverters has two devices in series on each side and twice the
-gate area of inv_1 on its input, so a fanout-of-4 stage is about three times
-slower. The RSR inverter is another 38 % slower than the stacked one and has
-38 % more input capacitance. We have not split that difference by cause. The
+gate area of inv_1 on its input, so a fanout-of-4 stage is three to four
+times slower. The RSR inverter is 19 % slower than the stacked one and has
+20 % more input capacitance. We have not split that difference by cause. The
 likely ones are the contacted mid diffusion and its Metal1, which the stacked
 inverter leaves out, and the full-swing mid node, which adds Miller charge
-through the gate overlap of all four devices. Our leakage is the power of
-every source, the input's gate current included. The kit's Liberty does not
-say how its leakage was taken, so that column compares orders of magnitude
-only.
+through the gate overlap of all four devices. Both inverters were drawn
+again in this release by the two-model generator, and their wiring, and so
+their input capacitance and delay, moved against the first release
+(191 ps and 264 ps, 5.02 fF and 6.94 fF). Our leakage is the power of every
+source, the input's gate current included. The kit's Liberty does not say
+how its leakage was taken, so that column compares orders of magnitude only.
+
+The RSR tristate inverter stands beside the kit's sg13g2_einvn_2, whose
+enable is active low (TE_B). Z's capacitance is taken with the driver off.
+
+===============  ===========  ==========  =========  ========  =============  =============  ============
+Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Z capacitance  Leakage mean
+===============  ===========  ==========  =========  ========  =============  =============  ============
+rh_tinv_rsr_1    5.76 x 5.04  29.03       411 ps     320 ps    6.87 fF        2.48 fF        172 pW
+sg13g2_einvn_2   4.32 x 3.78  16.33       60 ps      53 ps     4.08 fF        6.00 fF        240 pW
+===============  ===========  ==========  =========  ========  =============  =============  ============
+
+The tinv takes 1.8 times the kit's area. Its data path has three devices in
+series on each side at the _1 widths, where einvn_2 has two at its _2 widths,
+so its A to Z delay into four of its own inputs is about seven times longer.
+Its Z capacitance is lower because Z touches one drain on each side, where
+einvn_2 has wider devices. The generator's search ended at 12 sites without
+proving that width least (doc/generator.rst).
 
 The solver proved four sites infeasible for the RSR inverter, whose mid net
 must also cross the gap between the wells, where A has its gate contact.

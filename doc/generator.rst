@@ -208,4 +208,105 @@ site to it.
 Results
 -------
 
-RESULTS
+The figures below come from one run of ``python -m rhcells.build --jobs 1`` for each group of cells,
+restricted to two cores with ``taskset``, on the 8-core development machine with the models and counts
+of commit e1b5fbb, which this release keeps. The three test
+cases (tests/cases/tc_nand3, tc_aoi22_inv and tc_logic34) were written for this table and are not
+library cells. CPU is the process time of the cell's build, and model sizes are the largest built for
+the cell. A gap of 100 % means that the routing kept was the first one found, with Metal2, because its
+improvement ended without a bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - width
+     - least proved
+     - placements tried
+     - placement model (variables / constraints)
+     - window model
+     - whole-cell model
+     - gap
+     - CPU on 2 cores
+   * - rh_inv_stack_1
+     - 4
+     - 4 sites
+     - yes
+     - 1
+     - 1,008 / 3,583
+     - 5,810 / 18,918
+     - not built
+     - 27 %
+     - 9 s
+   * - rh_inv_rsr_1
+     - 4
+     - 5 sites
+     - yes, 4 sites by four cuts on flips and shares
+     - 6
+     - 1,185 / 4,842
+     - 5,493 / 18,194
+     - 10,000 / 34,414
+     - 19 %
+     - 84 s
+   * - rh_tinv_rsr_1
+     - 10
+     - 12 sites
+     - no, 9 to 11 sites undecided
+     - 15
+     - 8,326 / 35,775
+     - 25,451 / 92,013
+     - 58,293 / 218,354
+     - 100 %
+     - 1,322 s
+   * - tc_nand3
+     - 6
+     - 7 sites
+     - no, 6 sites undecided
+     - 8
+     - 3,272 / 12,779
+     - 11,701 / 40,523
+     - 24,581 / 89,962
+     - 100 %
+     - 254 s
+   * - tc_aoi22_inv
+     - 10
+     - not solved
+     - no, 8 to 10 sites undecided, count out at 11
+     - 14
+     - 8,600 / 35,555
+     - 27,717 / 98,391
+     - 58,732 / 223,156
+     - none
+     - 1,240 s
+   * - tc_logic34
+     - 34
+     - not solved
+     - no placement found at 14 to 31 sites, count out at 32
+     - 0
+     - 73,312 / 326,383
+     - not built
+     - not built
+     - none
+     - 681 s
+
+The targets were each inverter under 60 CPU s, rh_tinv_rsr_1 solved within its counts, and the
+34-device case solved in under 5 CPU minutes, all on 2 cores. rh_inv_stack_1 meets its target.
+rh_inv_rsr_1 misses it at 84 s, of which most goes to proving 4 sites unroutable.
+rh_tinv_rsr_1 is solved, but only just: its last solve ended 2.7 units past the cell's count of 300,
+which the ledger allows because a solve is started while some count is left. It took 22 CPU minutes,
+against the 12 that the plan gives the generation of every cell, and its routing uses Metal2. The
+34-device case is missed outright, and so is the 10-device tc_aoi22_inv.
+
+Three things cost the most. First, at the least widths most placements are unroutable, and each one
+takes a window solve, a whole-cell proof and a proof for every column, about 90 s of CPU for the tinv.
+The whole-cell proofs run with the placement as assumptions, which CP-SAT's presolve cannot use, and
+they spend about 13 s of CPU for each unit of deterministic time on this machine. Second, the
+placement model's objective (the summed span) does not see what makes a placement unroutable, which
+is mostly the two gap tracks (2.10 and 2.52 um) that every gate contact and every net going from the
+NMOS to the PMOS row must share. Third, for tc_logic34 the placement model itself finds nothing. With
+the poly band and the column capacity left out it finds a placement at 36 sites at once, and with
+either of them it finds none in 10 units. A column next to a strip in each row leaves only 7 of the 9
+tracks to the nets that cross it, and in schematic order tc_logic34 crosses 7 nets there before its
+strips' own nets are counted, so every feasible order is a narrow one for the solver to find. The
+flip-flop of the plan has about the same number of devices and nets and will meet the same limits.
