@@ -8,7 +8,6 @@ tracks.
 
 from . import template as tp
 from .rules import value
-from .schematic import SUPPLIES
 
 ROWS = tp.TRACK_ROWS
 GAP_LOW = ROWS.index(2100)
@@ -121,10 +120,6 @@ def internal_pair(cell, net):
         return False
     count = sum((device.drain == net) + (device.source == net) for device in cell.devices)
     return count == 2 and all(device.gate != net for device in cell.devices)
-
-
-def routed_nets(cell):
-    return [net for net in cell.nets if net not in SUPPLIES]
 
 
 def minimum_sites(cell, recipe):

@@ -21,9 +21,6 @@ class Placement:
     objective: float = 0.0
     bound: float = 0.0
 
-    def key(self):
-        return (self.sites, tuple(sorted(self.devices.items())), tuple(sorted(self.shares)))
-
 
 def run_solver(model, limit, workers, seed, assumptions=()):
     """One deterministic CP-SAT run; returns the solver and its status."""
@@ -327,13 +324,7 @@ class PlaceModel(BooleanModel):
         self.objective_expression = WEIGHT_SPAN * sum(spans) + poly
         m.Minimize(self.objective_expression)
 
-    # decisions and cuts
-    def decisions(self):
-        literals = [literal for device in self.at.values() for literal in device.values()]
-        literals += list(self.flip.values()) + list(self.share.values()) + list(self.plain.values())
-        literals += [literal for literals in self.occ.values() for literal in literals.values()]
-        return literals
-
+    # cuts
     def cut(self, placement, columns=True):
         """Excludes exactly this placement: its columns, flips, shares and breaks.
 

@@ -149,12 +149,12 @@ PLANTED = {"characterise_rise_fall_swap.patch": {"cell_rise", "cell_fall"},
            "characterise_delay_in_ps.patch": {"cell_rise", "cell_fall"}}
 
 
-@pytest.mark.parametrize("patch_name", sorted(PLANTED))
-def test_planted_bug_fails_hand_values(tmp_path, patch_name):
+def run_planted(tmp_path, patch_name, test_file, keyword):
+    """Runs the named tests on a patched copy of the package; returns the failed and passed names and the messages."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rhcells", copy / "rhcells", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(CASES, copy / "tests" / "cases")
-    for name in ("conftest.py", Path(__file__).name):
+    for name in {"conftest.py", "test_characterise.py", test_file}:
         shutil.copy(ROOT / "tests" / name, copy / "tests")
     (copy / "signoff").mkdir()
     shutil.copy(LIMITS, copy / "signoff")
@@ -162,15 +162,22 @@ def test_planted_bug_fails_hand_values(tmp_path, patch_name):
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
     report = tmp_path / "report.xml"
-    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", "switch_inverter_hand",
-                          f"--basetemp={tmp_path / 'base'}", f"--junitxml={report}",
-                          str(copy / "tests" / Path(__file__).name)],
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", keyword,
+                          f"--basetemp={tmp_path / 'base'}", f"--junitxml={report}", str(copy / "tests" / test_file)],
                          cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True, text=True)
     assert run.returncode == 1, run.stdout + run.stderr
 
-    failed, passed = set(), set()
+    failed, passed, texts = set(), set(), {}
     for case in ElementTree.parse(report).iter("testcase"):
-        (failed if case.find("failure") is not None or case.find("error") is not None else passed).add(case.get("name"))
+        problems = [*case.iter("failure"), *case.iter("error")]
+        (failed if problems else passed).add(case.get("name"))
+        texts[case.get("name")] = " ".join(problem.get("message", "") + (problem.text or "") for problem in problems)
+    return failed, passed, texts
+
+
+@pytest.mark.parametrize("patch_name", sorted(PLANTED))
+def test_planted_bug_fails_hand_values(tmp_path, patch_name):
+    failed, passed, _ = run_planted(tmp_path, patch_name, Path(__file__).name, "switch_inverter_hand")
     assert failed == {f"test_switch_inverter_hand_value[{kind}-{i}-{j}]"
                       for kind in PLANTED[patch_name] for i, j in HAND_POINTS}
     assert "test_switch_inverter_hand_capacitance" in passed

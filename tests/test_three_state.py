@@ -1,17 +1,14 @@
 """Three-state outputs: an ideal-switch three-state inverter against hand values, limits and views."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
-from test_characterise import (CASES, FAULTS, HAND_POINTS, LIMITS, ROOT, characterise_fixture, every, pdk_root,
+from test_characterise import (CASES, HAND_POINTS, LIMITS, ROOT, characterise_fixture, every, pdk_root, run_planted,
                                setup_number, stage)
 
 from rhcells.characterise import CharacteriseError, write_whole
@@ -607,28 +604,8 @@ PLANTED = {"characterise_output_capacitance_driver_on.patch": (None, "with its d
 
 @pytest.mark.parametrize("patch_name", sorted(PLANTED))
 def test_planted_bug_fails_hand_values(tmp_path, patch_name):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "rhcells", copy / "rhcells", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(CASES, copy / "tests" / "cases")
-    for name in ("conftest.py", "test_characterise.py", Path(__file__).name):
-        shutil.copy(ROOT / "tests" / name, copy / "tests")
-    (copy / "signoff").mkdir()
-    shutil.copy(LIMITS, copy / "signoff")
-    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch_name)], cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-
-    report = tmp_path / "report.xml"
-    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", "switch_tinv_hand or switch_tinv_liberty",
-                          f"--basetemp={tmp_path / 'base'}", f"--junitxml={report}",
-                          str(copy / "tests" / Path(__file__).name)],
-                         cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True, text=True)
-    assert run.returncode == 1, run.stdout + run.stderr
-
-    failed, passed, texts = set(), set(), {}
-    for case in ElementTree.parse(report).iter("testcase"):
-        problems = [*case.iter("failure"), *case.iter("error")]
-        (failed if problems else passed).add(case.get("name"))
-        texts[case.get("name")] = " ".join(problem.get("message", "") + (problem.text or "") for problem in problems)
+    failed, passed, texts = run_planted(tmp_path, patch_name, Path(__file__).name,
+                                        "switch_tinv_hand or switch_tinv_liberty")
     expected, cause = PLANTED[patch_name]
     if expected is None:
         assert "test_switch_tinv_hand_output_capacitance" in failed
