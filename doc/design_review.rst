@@ -38,11 +38,11 @@ row of the pending list that stands for it.
    * - On 2 cores the planned stages added up to 74 minutes. Cutting the solver count or the bisection steps on small machines changes the flip-flop's LEF and moves setup and hold by 0.7 to 12 ps, while the rebuilt check allows 0.5 ps.
      - high
      - The budget is set for 2 cores at 51 minutes, with one configuration for every machine. A stage that grows is cut in its own work, the same on every machine.
-     - ``.ci/run`` prints every stage's time. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 4 min 22 s for this release, and its rebuilt check found the LEF built there equal to the committed LEF built on 8 cores. The characterisation and block stages are not built yet, so the 2-core budget for the whole flow has not been run.
+     - ``.ci/run`` prints every stage's time. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 30 min 8 s at commit a085b53: unit tests 374 s, generation 1,205 s (most of it rh_tinv_rsr_1), characterisation 129 s and sign-off 55 s. That is inside the 50 minutes, but generation is about three times its 7-minute line (doc/generator.rst). The rebuilt check there found the LEF, Liberty and Verilog equal to the committed views, and a build of every cell with three jobs on six cores gave GDS and LEF byte-equal to the 2-core build. The block stage is not built yet.
    * - Characterisation needs about four times its budget. One deck per point gives about 8,300 decks at tt and ss, or 179 core-minutes against a 10-minute stage on 8 cores. Loading the models dominates short runs (a 2.5 ns transient of the extracted flip-flop took 0.95 s).
      - high
      - One deck per job loads the models once and steps its points with alter and reset. Setup and hold searches start from the result at the neighbouring slew and take a fixed number of steps.
-     - ``tests/test_characterise.py::test_central_set_jobs_and_model_loads`` counts four jobs for the central set, each one deck that loads the models once and runs 49 transients. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` characterised both inverters at tt and ss in 24 s (43 s of ngspice CPU time), and the Liberty built there on 2 workers was equal byte for byte to one built on 8.
+     - ``tests/test_characterise.py::test_central_set_jobs_and_model_loads`` counts six jobs for the central set, each one deck that loads the models once and runs 49 transients (163 for the tristate inverter). ``.ci/run`` on a clean clone under ``taskset -c 0,1`` characterised the three cells at tt and ss in 129 s at commit a085b53, and its rebuilt check found the Liberty equal to the committed one, built on six workers.
    * - The budget had no line for the hardening study, which runs in every CI run. About 9,400 runs for the study cells at two corners (over 200 core-minutes), and the two-node stage had no bound.
      - high
      - One deck per search, stepping the charge with alterparam and reset. The sign-off rows hold at tt with the reason written, and the two-node stage takes the two devices of each stack. ``make study`` runs ss and the two-node stage outside CI.

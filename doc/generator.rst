@@ -212,7 +212,8 @@ The figures below come from one run of ``python -m rhcells.build --jobs 1`` for 
 restricted to two cores with ``taskset``, on the 8-core development machine with the models and counts
 of commit e1b5fbb, which this release keeps. The three test
 cases (tests/cases/tc_nand3, tc_aoi22_inv and tc_logic34) were written for this table and are not
-library cells. CPU is the process time of the cell's build, and model sizes are the largest built for
+library cells. In ``.ci/run`` on a clean clone under ``taskset -c 0,1``, the generation stage of the
+library took 1,205 s. CPU is the process time of the cell's build, and model sizes are the largest built for
 the cell. A gap of 100 % means that the routing kept was the first one found, with Metal2, because its
 improvement ended without a bound.
 

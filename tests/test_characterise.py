@@ -46,7 +46,11 @@ HAND_KINDS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "r
 TOLERANCE = {"cell_rise": 0.02, "cell_fall": 0.02, "rise_transition": 0.02, "fall_transition": 0.02,
              "rise_power": 0.03}
 
-CENTRAL_CELLS = ["rh_inv_rsr_1", "rh_inv_stack_1", "rh_fill_1", "rh_fill_2", "rh_fill_4", "rh_fill_8"]
+CENTRAL_CELLS = ["rh_inv_rsr_1", "rh_inv_stack_1", "rh_tinv_rsr_1", "rh_fill_1", "rh_fill_2", "rh_fill_4", "rh_fill_8"]
+# transients in one deck: the 7 x 7 grid for each arc table; the tinv has its data arc, an enable arc
+# for each level of A, a disable per slew for each level of A (the load plays no part), and Z's
+# capacitance with the driver off, rising and falling
+TRANSIENTS = {"rh_inv_rsr_1": 49, "rh_inv_stack_1": 49, "rh_tinv_rsr_1": 49 + 2 * 49 + 2 * 7 + 2}
 
 
 def pdk_root():
@@ -645,8 +649,8 @@ def test_central_set_jobs_and_model_loads(tmp_path, monkeypatch, capsys):
 
     corners = read_corners(LIMITS)
     assert sorted((job.cell.name, job.corner.name) for job, _ in submitted) == sorted(
-        (cell, corner.name) for cell in ("rh_inv_rsr_1", "rh_inv_stack_1") for corner in corners)
-    assert len({folder for _, folder in submitted}) == 4
+        (cell, corner.name) for cell in TRANSIENTS for corner in corners)
+    assert len({folder for _, folder in submitted}) == 6
     for job, _ in submitted:
         lines = job.lines
         control = lines.index(".control")
@@ -657,5 +661,6 @@ def test_central_set_jobs_and_model_loads(tmp_path, monkeypatch, capsys):
         assert sum(line.startswith(".lib ") for line in lines) == 6
         assert sum("sg13g2_bondpad.lib" in line for line in lines) == 1
         assert not [line for line in lines[control:] if line.startswith((".lib", ".include"))]
-        assert sum(line.startswith("tran ") for line in lines) == 49
-        assert sum(line == "op" for line in lines) == 2
+        assert sum(line.startswith("tran ") for line in lines) == TRANSIENTS[job.cell.name]
+        # one operating point for each input state
+        assert sum(line == "op" for line in lines) == 2 ** len(job.cell.inputs)
