@@ -198,8 +198,9 @@ def main(argv=None):
 
     results = []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        counts = search.Counts(args.place_limit, args.route_limit, args.whole_limit, args.cell_limit, args.placements,
-                               args.improve_limit, args.explore, args.place_improve_limit)
+        counts = search.Counts(place=args.place_limit, route=args.route_limit, whole=args.whole_limit,
+                               cell=args.cell_limit, placements=args.placements, improve=args.improve_limit,
+                               explore=args.explore, place_improve=args.place_improve_limit)
         futures = [pool.submit(build_cell, name, args.cells_dir, out, counts) for name in names]
         for future in futures:
             name, status, sites, seconds, wall = future.result()

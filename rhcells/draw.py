@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from . import template as tp
-from .grid import METAL2_CAP, ROWS, VIA_PAD
+from .grid import METAL2_CAP, METAL2_HALF, ROWS, STRIP_CAP, VIA_PAD
 from .rules import value
 from .schematic import SUPPLIES
 
@@ -16,9 +16,7 @@ LAYERS = {
 CONTACT_HALF = value("Cnt.a") // 2
 GATE_HALF = value("Gat.a") // 2
 WIRE_HALF = value("M1.a") // 2
-STRIP_CAP = CONTACT_HALF + value("M1.c1")
 CUT_HALF = value("V1.a") // 2
-METAL2_HALF = value("M2.a") // 2
 ACTIV_BEYOND_CONTACT = CONTACT_HALF + value("Cnt.c")
 
 

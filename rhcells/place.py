@@ -39,6 +39,14 @@ def run_solver(model, limit, workers, seed, assumptions=()):
     return solver, solver.Solve(model)
 
 
+def hint_from(model, solver):
+    """Sets every variable's hint to its value in a solver's solution."""
+    model.ClearHints()
+    for index in range(len(model.Proto().variables)):
+        variable = model.GetIntVarFromProtoIndex(index)
+        model.AddHint(variable, solver.Value(variable))
+
+
 def model_size(model):
     proto = model.Proto()
     return len(proto.variables), len(proto.constraints)

@@ -11,7 +11,7 @@ from ortools.sat.python import cp_model
 
 from . import grid
 from . import template as tp
-from .place import BooleanModel, model_size, run_solver
+from .place import BooleanModel, hint_from, model_size, run_solver
 from .schematic import SUPPLIES
 
 ROWS = grid.ROWS
@@ -63,6 +63,7 @@ class RouteModel(BooleanModel):
         self.edges = {net: [] for net in self.nets}     # (a, b, literal) for the flow
         self.node_use = {net: [] for net in self.nets}  # (node id, literal)
         self.m1_columns = grid.metal1_columns(self.columns)
+        self.track_columns = [x // tp.X_STEP for x in tp.track_columns(self.width)]
         self._placement()
         self._windows(margin)
         self._metal1()
@@ -123,7 +124,6 @@ class RouteModel(BooleanModel):
                         self.share[key] = m.NewBoolVar(f"share_{left.name}_{right.name}")
                         self.plain[key] = m.NewBoolVar(f"plain_{left.name}_{right.name}")
 
-
     def assumptions(self, placement, columns=True):
         """Literals that fix a placement on the whole-cell model; without columns, only its flips and shares.
 
@@ -161,8 +161,8 @@ class RouteModel(BooleanModel):
             high = min(everything[1], max(spans[net]) + margin)
             # a pin's window widens until it holds two access points
             while net in self.cell.ports and net not in SUPPLIES and (low, high) != everything:
-                tracks = [x // tp.X_STEP for x in tp.track_columns(self.width)]
-                if sum(low <= track - grid.ACCESS_HALF and track + grid.ACCESS_HALF <= high for track in tracks) >= 2:
+                if sum(low <= track - grid.ACCESS_HALF and track + grid.ACCESS_HALF <= high
+                       for track in self.track_columns) >= 2:
                     break
                 low, high = max(everything[0], low - 1), min(everything[1], high + 1)
             self.window[net] = (low, high)
@@ -297,7 +297,6 @@ class RouteModel(BooleanModel):
     # Via1 and Metal2
     def _metal2(self):
         m = self.m
-        self.track_columns = [x // tp.X_STEP for x in tp.track_columns(self.width)]
         self.m2 = {}
         self.m2_id = {}
         self.m2_edge = {}
@@ -621,10 +620,7 @@ class RouteModel(BooleanModel):
             return solver.StatusName(status), None, counts
 
         first = solver
-        self.m.ClearHints()
-        for index in range(len(self.m.Proto().variables)):
-            variable = self.m.GetIntVarFromProtoIndex(index)
-            self.m.AddHint(variable, first.Value(variable))
+        hint_from(self.m, first)
         solver, status = run(self.m, improve, workers)
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             solution = Solution(self.sites, solver.StatusName(status), solver.ObjectiveValue(), solver.BestObjectiveBound())

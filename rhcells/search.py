@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from . import grid
-from .place import PlaceModel, model_size, run_solver
+from .place import PlaceModel, hint_from, model_size, run_solver
 from .route import RouteModel, Solution
 
 # solver counts, the same on every machine; every limit is CP-SAT deterministic time
@@ -84,10 +84,7 @@ def solve_placement(place, limits):
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return solver.StatusName(status), None, round(spent, 3)
     first = solver
-    place.m.ClearHints()
-    for index in range(len(place.m.Proto().variables)):
-        variable = place.m.GetIntVarFromProtoIndex(index)
-        place.m.AddHint(variable, first.Value(variable))
+    hint_from(place.m, first)
     solver, status = run_solver(place.m, improve, WORKERS, SEED)
     spent += solver.deterministic_time
     if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -96,14 +93,20 @@ def solve_placement(place, limits):
     return "FEASIBLE", placement, round(spent, 3)
 
 
+def route_window(cell, recipe, placement, ledger, counts, attempt, metal2=True):
+    """Routes one placement in its windows and records the model and its outcome in the attempt."""
+    window = RouteModel(cell, recipe, placement.sites, placement)
+    attempt.update({f"window_{key}": value for key, value in ledger.build(window.m).items()})
+    result, solution, spent = window.solve(ledger.limits(counts.route), WORKERS, SEED, metal2=metal2)
+    ledger.solve(spent)
+    attempt.update({"window_status": result, "window_time": spent["deterministic_time"]})
+    return result, solution
+
+
 def route(cell, recipe, placement, whole, ledger, counts, attempt):
     """Routes one placement in its windows, then on the whole cell; returns the result, solution and whole model."""
     sites = placement.sites
-    window = RouteModel(cell, recipe, sites, placement)
-    attempt.update({f"window_{key}": value for key, value in ledger.build(window.m).items()})
-    result, solution, spent = window.solve(ledger.limits(counts.route), WORKERS, SEED)
-    ledger.solve(spent)
-    attempt.update({"window_status": result, "window_time": spent["deterministic_time"]})
+    result, solution = route_window(cell, recipe, placement, ledger, counts, attempt)
     if solution is not None:
         return result, solution, whole
     if whole is None:
@@ -141,11 +144,7 @@ def explore(cell, recipe, place, best, ledger, counts, tried):
         attempt = {"sites": placement.sites, "index": len(tried) + 1, "placement_status": status,
                    "placement_objective": placement.objective, "placement_time": spent, "purpose": "explore"}
         tried.append(attempt)
-        window = RouteModel(cell, recipe, placement.sites, placement)
-        attempt.update({f"window_{key}": value for key, value in ledger.build(window.m).items()})
-        result, solution, spent = window.solve(ledger.limits(counts.route), WORKERS, SEED, metal2=False)
-        ledger.solve(spent)
-        attempt.update({"window_status": result, "window_time": spent["deterministic_time"]})
+        _, solution = route_window(cell, recipe, placement, ledger, counts, attempt, metal2=False)
         place.cut(placement)
         if solution is not None and metal2_edges(solution) < metal2_edges(best):
             attempt["result"] = "routed without Metal2"
