@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS ?=
 
-.PHONY: all venv cells extract characterise redraw views test signoff check clean
+.PHONY: all venv cells extract characterise redraw views platform blocks test signoff check clean
 
 all: characterise
 
@@ -35,6 +35,13 @@ views: characterise
 	cp build/lib/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
 
+# the flow's platform of our cells, then the central block from $(FLOW_HOME)
+platform: characterise
+	$(PY) -m rhcells.platform
+
+blocks: platform
+	@start=$$(date +%s); $(PY) -m rhcells.block blocks/central; status=$$?; echo "stage blocks: $$(( $$(date +%s) - start )) s"; exit $$status
+
 # each stage prints its own time for the CI log
 test: venv
 	@start=$$(date +%s); $(PY) -m pytest -q tests; status=$$?; echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
@@ -42,7 +49,7 @@ test: venv
 signoff:
 	@start=$$(date +%s); signoff run signoff/central.toml; status=$$?; echo "stage sign-off: $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: test characterise signoff
+check: test blocks signoff
 
 clean:
-	rm -rf build/gds build/lef build/lib build/verilog build/characterise build/signoff build/extracted
+	rm -rf build/gds build/lef build/lib build/verilog build/characterise build/signoff build/extracted build/platform build/blocks

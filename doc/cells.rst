@@ -24,9 +24,9 @@ Cell                   Function                                                 
 rh_inv_rsr_1           RSR inverter                                                              A, Y                drawn in this release
 rh_inv_stack_1         plain stacked inverter                                                    A, Y                drawn in this release
 rh_fill_1, _2, _4, _8  fill of 1, 2, 4 and 8 sites (rails, guard bars and wells only)            none                drawn in this release
+rh_buf_1               buffer of two RSR inverters                                               A, X                drawn in this release
 rh_tinv_rsr_1          RSR tristate inverter (Z = !A while EN = 1, high impedance while EN = 0)  A, EN, Z            drawn in this release
 rh_dff_rsrld_1         low-delay RSR flip-flop, rising edge                                      D, CLK, Q           planned
-rh_buf_1               buffer of two RSR inverters                                               A, X                planned
 rh_tinv_stack_1        stacked tristate inverter, reference for the hardening study              A, EN, Z            planned
 rh_dff_stack_1         stacked flip-flop, reference for the hardening study                      D, CLK, Q           planned
 rh_dff_rsr_1           RSR flip-flop with a transmission gate, reference for the study           D, CLK, Q           planned
@@ -175,20 +175,22 @@ the input slew that a chain of such stages settles to.
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  ============
 rh_inv_stack_1   1.92 x 5.04  9.68        217 ps     170 ps    5.68 fF        51.7 pW
-rh_inv_rsr_1     2.40 x 5.04  12.10       258 ps     198 ps    6.80 fF        80.6 pW
+rh_inv_rsr_1     2.40 x 5.04  12.10       257 ps     197 ps    6.78 fF        80.6 pW
 sg13g2_inv_1     1.44 x 3.78  5.44        61 ps      53 ps     2.87 fF        63.0 pW
 ===============  ===========  ==========  =========  ========  =============  ============
 
 Each of our inverters has two devices in series on each side and twice the
 gate area of inv_1 on its input, so a fanout-of-4 stage is three to four
 times slower. The RSR inverter is 19 % slower than the stacked one and has
-20 % more input capacitance. We have not split that difference by cause. The
+19 % more input capacitance. We have not split that difference by cause. The
 likely ones are the contacted mid diffusion and its Metal1, which the stacked
 inverter leaves out, and the full-swing mid node, which adds Miller charge
 through the gate overlap of all four devices. Both inverters were drawn
-again in this release by the two-model generator, and their wiring, and so
-their input capacitance and delay, moved against the first release
-(191 ps and 264 ps, 5.02 fF and 6.94 fF). Our leakage is the power of every
+again by the two-model generator, and their wiring, and so their input
+capacitance and delay, moved against the first release (191 ps and 264 ps,
+5.02 fF and 6.94 fF). The RSR inverter was drawn once more when the
+generator began to keep pin access points clear of the cell's Metal2
+(doc/blocks.rst), which moved it by about 1 ps and 0.02 fF. Our leakage is the power of every
 source, the input's gate current included. The kit's Liberty does not say
 how its leakage was taken, so that column compares orders of magnitude only.
 
@@ -198,16 +200,39 @@ enable is active low (TE_B). Z's capacitance is taken with the driver off.
 ===============  ===========  ==========  =========  ========  =============  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Z capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  =============  ============
-rh_tinv_rsr_1    5.76 x 5.04  29.03       411 ps     320 ps    6.87 fF        2.48 fF        172 pW
+rh_tinv_rsr_1    5.76 x 5.04  29.03       493 ps     386 ps    8.46 fF        2.72 fF        172 pW
 sg13g2_einvn_2   4.32 x 3.78  16.33       60 ps      53 ps     4.08 fF        6.00 fF        240 pW
 ===============  ===========  ==========  =========  ========  =============  =============  ============
 
 The tinv takes 1.8 times the kit's area. Its data path has three devices in
 series on each side at the _1 widths, where einvn_2 has two at its _2 widths,
-so its A to Z delay into four of its own inputs is about seven times longer.
+so its A to Z delay into four of its own inputs is about eight times longer.
 Its Z capacitance is lower because Z touches one drain on each side, where
 einvn_2 has wider devices. The generator's search ended at 12 sites without
-proving that width least (doc/generator.rst).
+proving that width least (doc/generator.rst). The cell was drawn again with
+its pin access points kept clear of its own Metal2, and its new wiring
+raised A's capacitance from 6.87 to 8.46 fF and the fanout-of-4 delay, into
+that larger load, from 411 to 493 ps.
+
+The buffer stands beside the kit's sg13g2_buf_1. It is two RSR inverters at
+the inverters' sizes, each with its own mid tie, in 8 sites where two
+rh_inv_rsr_1 side by side take 10. Its fanout-of-4 delay drives four of its
+own inputs from the second stage, with the first stage loaded only by the
+second.
+
+===============  ===========  ==========  =========  ========  =============  ============
+Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
+===============  ===========  ==========  =========  ========  =============  ============
+rh_buf_1         3.84 x 5.04  19.35       363 ps     206 ps    6.86 fF        161 pW
+sg13g2_buf_1     1.92 x 3.78  7.26        83 ps      43 ps     2.26 fF        110 pW
+===============  ===========  ==========  =========  ========  =============  ============
+
+The buffer's input capacitance is that of rh_inv_rsr_1 (6.86 against
+6.78 fF) and its leakage twice the inverter's (161 against 80.6 pW), as two
+copies of the inverter should give. It is 4.4 times slower
+than buf_1 and takes 2.7 times its area. The generator did not prove 8 sites
+least. 7 sites stayed undecided within the count, while 5 and 6 sites were
+proved infeasible.
 
 The solver proved four sites infeasible for the RSR inverter, whose mid net
 must also cross the gap between the wells, where A has its gate contact.

@@ -119,7 +119,9 @@ Routing model
        capped ends are then 0.53 um apart against M2.b, while one row leaves 0.11 um
    * - pins
      - access points by track, row and net
-     - each signal pin has two or more, each on 5 Metal1 nodes of its net centred on a Metal2 track
+     - each signal pin has two or more, each on 5 Metal1 nodes of its net centred on a Metal2 track,
+       with no Metal2 of another net on that track within one row, because the block's Via1 lands a
+       Metal2 pad there (doc/blocks.rst)
    * - connectivity
      - an integer flow per net and edge direction
      - flow from one anchor of each net (its rail, its first gate, or its first diffusion terminal)

@@ -482,6 +482,12 @@ class RouteModel(BooleanModel):
                     literal = self.m.NewBoolVar(f"acc_{column}_{row}_{net}")
                     self.implies_all(literal, landing)
                     self.clear_of_verticals(literal, column, row, net, grid.PAD_NOTCH)
+                    # The block's Via1 lands a Metal2 pad here, so the cell's own Metal2 of other nets
+                    # keeps the same distance from it as from another net's wire end.
+                    for near in range(row - grid.METAL2_APART + 1, row + grid.METAL2_APART):
+                        for other, metal2 in self.m2.get((column, near), {}).items():
+                            if other != net:
+                                self.m.AddImplication(literal, metal2.Not())
                     self.access[(column, row, net)] = literal
                     candidates.append(literal)
             if len(candidates) < 2:

@@ -46,11 +46,11 @@ HAND_KINDS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "r
 TOLERANCE = {"cell_rise": 0.02, "cell_fall": 0.02, "rise_transition": 0.02, "fall_transition": 0.02,
              "rise_power": 0.03}
 
-CENTRAL_CELLS = ["rh_inv_rsr_1", "rh_inv_stack_1", "rh_tinv_rsr_1", "rh_fill_1", "rh_fill_2", "rh_fill_4", "rh_fill_8"]
+CENTRAL_CELLS = ["rh_buf_1", "rh_inv_rsr_1", "rh_inv_stack_1", "rh_tinv_rsr_1", "rh_fill_1", "rh_fill_2", "rh_fill_4", "rh_fill_8"]
 # transients in one deck: the 7 x 7 grid for each arc table; the tinv has its data arc, an enable arc
 # for each level of A, a disable per slew for each level of A (the load plays no part), and Z's
 # capacitance with the driver off, rising and falling
-TRANSIENTS = {"rh_inv_rsr_1": 49, "rh_inv_stack_1": 49, "rh_tinv_rsr_1": 49 + 2 * 49 + 2 * 7 + 2}
+TRANSIENTS = {"rh_buf_1": 49, "rh_inv_rsr_1": 49, "rh_inv_stack_1": 49, "rh_tinv_rsr_1": 49 + 2 * 49 + 2 * 7 + 2}
 
 
 def pdk_root():
@@ -650,7 +650,7 @@ def test_central_set_jobs_and_model_loads(tmp_path, monkeypatch, capsys):
     corners = read_corners(LIMITS)
     assert sorted((job.cell.name, job.corner.name) for job, _ in submitted) == sorted(
         (cell, corner.name) for cell in TRANSIENTS for corner in corners)
-    assert len({folder for _, folder in submitted}) == 6
+    assert len({folder for _, folder in submitted}) == 2 * len(TRANSIENTS)
     for job, _ in submitted:
         lines = job.lines
         control = lines.index(".control")

@@ -66,3 +66,18 @@ def test_kit_tristate_in_place():
 def test_tristate_without_z_fails():
     with pytest.raises(CharacteriseError, match="no pin Z"):
         row(read_library(CASES / "tc_linear.lib"), "tc_inv", "Z")
+
+
+def test_kit_buffer_in_place():
+    # buf_1 is two stages, so its fanout-of-4 delay lies above inv_1's
+    library = read_library(KIT_TYPICAL)
+    buffer = row(library, "sg13g2_buf_1", "X")
+    inverter = row(library, "sg13g2_inv_1")
+    assert inverter["fo4_ps"] < buffer["fo4_ps"] < 300
+    assert buffer["output_ff"] is None
+
+
+def test_buffer_mode_prints_the_kit_buffer(capsys):
+    assert main(["--buffer", "--ours", str(KIT_TYPICAL), "--kit", str(KIT_TYPICAL), "sg13g2_buf_2"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split()[0] for line in printed[1:]] == ["sg13g2_buf_2", "sg13g2_buf_1"]

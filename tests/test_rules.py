@@ -122,34 +122,74 @@ def test_contact_to_gate(mix_place, placement_outcome):
     assert outcome(mix_place, placed(mix_place, closer, flips=False)) == "INFEASIBLE"
 
 
-# Metal1 spacing
+# Metal1 spacing, on the lowest track at a column where the pins keep their access points
+
+METAL1_BASE = (9, 0)
+
 
 @pytest.mark.parametrize("left, right", [("A", "Y"), ("Y", "A")])
 def test_metal1_spacing_rejects(mix, left, right):
-    row = 8
-    fixed = [(mix.use[(6, row)][left], 1), (mix.use[(6 + METAL1_PITCH - 1, row)][right], 1)]
+    column, row = METAL1_BASE
+    fixed = [(mix.use[(column, row)][left], 1), (mix.use[(column + METAL1_PITCH - 1, row)][right], 1)]
     assert outcome(mix, fixed) == "INFEASIBLE"
 
 
-def test_metal1_spacing_accepts(mix, routing_outcome):
+@pytest.mark.parametrize("left, right", [("A", "Y"), ("Y", "A")])
+def test_metal1_spacing_accepts(mix, routing_outcome, left, right):
     assert routing_outcome in SOLVED
     assert METAL1_PITCH == 5
-    row = 8
-    fixed = [(mix.use[(6, row)]["A"], 1), (mix.use[(6 + METAL1_PITCH, row)]["Y"], 1)]
+    column, row = METAL1_BASE
+    fixed = [(mix.use[(column, row)][left], 1), (mix.use[(column + METAL1_PITCH, row)][right], 1)]
     assert outcome(mix, fixed) in SOLVED
 
 
-# Metal2 spacing: two nets ending on one track, with the end caps of M2.c1 drawn
+# Metal2 spacing: two nets ending on one track, with the end caps of M2.c1 drawn, from a row where
+# the pins keep their access points
+
+METAL2_BASE = (9, 1)
+
 
 @pytest.mark.parametrize("lower, upper", [("A", "Y"), ("Y", "A")])
 def test_metal2_spacing_rejects(mix, lower, upper):
-    fixed = [(mix.m2[(9, 2)][lower], 1), (mix.m2[(9, 2 + METAL2_ROWS - 1)][upper], 1)]
+    column, row = METAL2_BASE
+    fixed = [(mix.m2[(column, row)][lower], 1), (mix.m2[(column, row + METAL2_ROWS - 1)][upper], 1)]
     assert outcome(mix, fixed) == "INFEASIBLE"
 
 
-def test_metal2_spacing_accepts(mix):
+@pytest.mark.parametrize("lower, upper", [("A", "Y"), ("Y", "A")])
+def test_metal2_spacing_accepts(mix, lower, upper):
     assert METAL2_ROWS == 2
-    fixed = [(mix.m2[(9, 2)]["A"], 1), (mix.m2[(9, 2 + METAL2_ROWS)]["Y"], 1)]
+    column, row = METAL2_BASE
+    fixed = [(mix.m2[(column, row)][lower], 1), (mix.m2[(column, row + METAL2_ROWS)][upper], 1)]
+    assert outcome(mix, fixed) in SOLVED
+
+
+# pin access: the block's Via1 pad on an access point keeps the cell's Metal2 of other nets as far
+# away as another net's wire end
+
+def access_beside(model, net, other):
+    """The first access point of net that can have other's Metal2 METAL2_ROWS away, and on which side."""
+    for column, row, name in sorted(model.access):
+        for side in (1, -1):
+            spot = (column, row + side * METAL2_ROWS)
+            if name == net and spot in model.m2 and \
+                    outcome(model, [(model.access[(column, row, net)], 1), (model.m2[spot][other], 1)]) in SOLVED:
+                return column, row, side
+    raise AssertionError(f"no access point of {net} can have {other}'s Metal2 beside it")
+
+
+@pytest.mark.parametrize("net, other", [("A", "Y"), ("Y", "A")])
+def test_access_point_keeps_other_metal2_away(mix, net, other):
+    assert METAL2_ROWS == 2
+    column, row, side = access_beside(mix, net, other)
+    for rows in range(METAL2_ROWS):
+        fixed = [(mix.access[(column, row, net)], 1), (mix.m2[(column, row + side * rows)][other], 1)]
+        assert outcome(mix, fixed) == "INFEASIBLE"
+
+
+def test_access_point_takes_own_metal2(mix):
+    column, row, _ = access_beside(mix, "A", "Y")
+    fixed = [(mix.access[(column, row, "A")], 1), (mix.m2[(column, row)]["A"], 1)]
     assert outcome(mix, fixed) in SOLVED
 
 

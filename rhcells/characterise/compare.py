@@ -1,4 +1,4 @@
-"""Our cells beside the kit's inv_1 and einvn_2, from the typical Liberty files."""
+"""Our cells beside the kit's inv_1, buf_1 and einvn_2, from the typical Liberty files."""
 
 import argparse
 import os
@@ -47,7 +47,7 @@ def row(library, cell_name, output_pin="Y"):
     delay, slew, load = fanout_delay(library, cell_name, output_pin=output_pin)
     return {"cell": cell_name, "area_um2": _number(cell, "area"), "fo4_ps": delay * 1e3, "slew_ps": slew * 1e3,
             "input_ff": _number(cell.one("pin", "A"), "capacitance") * 1e3,
-            "output_ff": _number(cell.one("pin", output_pin), "capacitance") * 1e3 if output_pin != "Y" else None,
+            "output_ff": _number(cell.one("pin", output_pin), "capacitance") * 1e3 if output_pin == "Z" else None,
             "leakage_pw": _number(cell, "cell_leakage_power")}
 
 
@@ -56,11 +56,17 @@ def main(argv=None):
     parser.add_argument("--ours", default="build/lib/rh_sg13g2_typ_1p20V_25C.lib")
     parser.add_argument("--kit", default=None, help="the kit's typical Liberty (default: under $PDK_ROOT)")
     parser.add_argument("--tristate", action="store_true", help="three-state cells with output Z, beside sg13g2_einvn_2")
+    parser.add_argument("--buffer", action="store_true", help="buffers with output X, beside sg13g2_buf_1")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     kit = args.kit or Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
-    output, reference = ("Z", "sg13g2_einvn_2") if args.tristate else ("Y", "sg13g2_inv_1")
-    names = args.cells or (["rh_tinv_rsr_1"] if args.tristate else ["rh_inv_stack_1", "rh_inv_rsr_1"])
+    if args.tristate:
+        output, reference, names = "Z", "sg13g2_einvn_2", ["rh_tinv_rsr_1"]
+    elif args.buffer:
+        output, reference, names = "X", "sg13g2_buf_1", ["rh_buf_1"]
+    else:
+        output, reference, names = "Y", "sg13g2_inv_1", ["rh_inv_stack_1", "rh_inv_rsr_1"]
+    names = args.cells or names
     try:
         rows = [row(read_library(args.ours), name, output) for name in names]
         rows.append(row(read_library(kit), reference, output))

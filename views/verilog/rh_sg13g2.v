@@ -6,6 +6,17 @@
 `timescale 1ns/1ps
 
 `celldefine
+module rh_buf_1 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A => X) = (0.3276, 0.3188);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module rh_fill_1 ();
 endmodule
 `endcelldefine
@@ -31,7 +42,7 @@ module rh_inv_rsr_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2413, 0.2055);
+    (A => Y) = (0.2412, 0.2055);
   endspecify
 endmodule
 `endcelldefine
@@ -54,8 +65,8 @@ module rh_tinv_rsr_1 (A, EN, Z);
   output Z;
   bufif0 (Z, ~A, ~EN);
   specify
-    (A => Z) = (0.3433, 0.2727);
-    (EN => Z) = (0.3456, 0.2025, 0.0130, 0.3456, 0.1730, 0.2025);
+    (A => Z) = (0.3536, 0.2801);
+    (EN => Z) = (0.3557, 0.1967, 0.0089, 0.3557, 0.1770, 0.1967);
   endspecify
 endmodule
 `endcelldefine

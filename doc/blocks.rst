@@ -1,0 +1,144 @@
+Blocks
+======
+
+Our cells are placed and routed by OpenROAD-flow-scripts from $FLOW_HOME, with a platform of our own
+that the build writes to build/platform. The central block is the first user of that platform. It
+holds every row cell of signoff/central.toml tens of times, and signoff's routed check runs the
+kit's DRC and LVS on its final GDS.
+
+Central block
+-------------
+
+The block is a two-bus selector. Each of its 32 lanes takes one data input through a chain of four
+inverters, alternately rh_inv_rsr_1 and rh_inv_stack_1, to an rh_tinv_rsr_1 that drives one of two
+shared buses. Each select bit is buffered once by rh_buf_1 and enables lane k of both buses. The
+select inputs must be one-hot, so that exactly one driver is on per bus. Each bus reaches its output through two rh_buf_1. With four inversions in the chain and one in
+the tinv, ``q[b]`` is the complement of the selected ``d{b}[k]``. When the flip-flop is drawn, the block
+becomes a hardened shift register with a tristate bus.
+
+=========  =========  ======  =========================================================
+Port       Direction  Width   Function
+=========  =========  ======  =========================================================
+d0, d1     input      16      data of bus 0 and bus 1, one bit per lane
+sel        input      16      lane select, one-hot; bit k enables lane k of both buses
+q          output     2       ``q[b] = !d{b}[k]`` for the selected lane k
+=========  =========  ======  =========================================================
+
+The netlist, blocks/central/central.v, is written by blocks/central/netlist.py and committed with
+it. A unit test checks that the two agree, that the netlist uses only listed cells and that each row
+cell appears at least 20 times.
+
+Platform
+--------
+
+``python -m rhcells.platform`` copies the sources in platform/ to build/platform together with one
+LEF of our site and cells, our Liberty at typ_1p20V_25C and slow_1p08V_125C, and one GDS of our
+cells. It takes the cell list from signoff/central.toml and fails, leaving no platform behind, when
+a listed cell has no LEF, GDS or Liberty, when a LEF cannot be read or is off the site, or when a
+platform source names a cell that the configuration does not list. The technology LEF, the RC values
+and the KLayout technology come from the kit's platform in $FLOW_HOME/platforms/ihp-sg13g2 and are
+read in place. No kit cell goes into the platform.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - item
+     - setting
+     - reason
+   * - site
+     - RhCoreSite, 0.48 x 5.04 um
+     - our row
+   * - tracks
+     - Metal1 horizontal at y = 0.42k; Metal2 to Metal5 at x = 0.24 + 0.48k and y = 0.42k; TopMetal1
+       and TopMetal2 as in the kit's platform
+     - the cells' pins sit on the Metal1 tracks, with their Via1 points on the Metal2 tracks
+   * - core
+     - lower left corner at (20.16, 20.16) um, a multiple of 3.36 um
+     - 3.36 um is the least common multiple of the site width and the Metal1 pitch, so the rows put
+       every pin on the block's tracks
+   * - power grid
+     - Metal1 followpins 0.48 um wide on the rails, TopMetal1 straps every 30.24 um, and a TopMetal1
+       and TopMetal2 ring, joined by via stacks
+     - as the kit's platform, with the followpins at our rail width
+   * - taps and end caps
+     - none
+     - every cell carries both guard bars, so the rows are tied wherever a cell sits
+   * - fill
+     - rh_fill_8, rh_fill_4, rh_fill_2, rh_fill_1
+     - a gap of two sites breaks NW.b
+   * - buffer
+     - rh_buf_1 for repair and clock-tree synthesis
+     - the only buffer of the central set
+   * - routing layers
+     - Metal2 to Metal5
+     - as the kit's platform. The pins are reached by Via1 from Metal2, so Metal1 stays inside the
+       cells
+
+The flow finds the kit's layer map for the GDS merge by the platform's name, so the block runs with
+``PLATFORM = ihp-sg13g2`` and ``PLATFORM_DIR`` pointing at build/platform.
+
+Flow configuration
+------------------
+
+``python -m rhcells.block blocks/central`` checks that every cell of the netlist is listed in
+signoff/central.toml, runs the flow from $FLOW_HOME in one run folder, build/blocks/central, and
+writes build/blocks/central/summary.toml. It fails when the flow fails, when a metric or a pin access
+counter is missing, or when the final database holds fewer instances of a cell than the netlist.
+blocks/central/config.mk sets the following.
+
+* ``SYNTH_NETLIST_FILES``, because Yosys's ``check -assert -mapped`` rejects the bus with its 16
+  drivers.
+* ``SKIP_REPAIR_TIE_FANOUT`` and ``DONT_BUFFER_PORTS``, because the central set has no tie cell.
+* A dont-touch on every instance from the start of the floorplan until its end. The floorplan's
+  ``eliminate_dead_logic`` keeps only one driver of a net with several. On the first run it removed
+  165 of the 180 instances, every bus driver but one per bus and their input chains. The hold is
+  released at the end of the floorplan, because the power grid's global connections skip dont-touch
+  instances and would leave their supply pins unconnected.
+* ``GPL_TIMING_DRIVEN = 0``. Timing-driven global placement starts with ``remove_buffers``, which took
+  out all 20 rh_buf_1 on the second run. The block's timing is not judged, so placement is driven by
+  wire length only.
+* One virtual clock of 10 ns in the SDC, so that input-to-output paths are timed. CTS reports that the
+  block has no clock net and goes on.
+
+Results
+-------
+
+The figures come from one run of ``python -m rhcells.block blocks/central --jobs 6`` at the commit
+that added this file, on six cores of the development machine, and its sign-off from ``signoff run
+signoff/central.toml`` on the same build.
+
+================================  ==================================================
+Figure                            Value
+================================  ==================================================
+rh_inv_rsr_1                      64
+rh_inv_stack_1                    64
+rh_tinv_rsr_1                     32
+rh_buf_1                          20
+fill (rh_fill_8, _4, _2, _1)      84, 32, 42, 54
+core area                         70.56 x 70.56 um, 4,978.7 um2
+logic area and utilisation        2,709.5 um2, 54.4 %
+detailed-route violations         0
+wire length                       2,731 um
+vias                              616
+pin access                        306 access points generated, 68 valid, all by
+                                  Via1, none planar; no pin without access
+signoff routed                    every cell as now drawn; KLayout DRC clean; LVS
+                                  992 devices match
+================================  ==================================================
+
+The router's pin access worked on 8 unique instance patterns and reported 34 pins complete. signoff's routed check does not judge the
+block's timing, antennas or density, and nothing else here checks them.
+
+Pin access
+~~~~~~~~~~
+
+The first run stopped in global routing with DRT-0073, no access point for the EN pin of
+rh_tinv_rsr_1. EN had its two Via1 points at x = 1.20 and 1.68 um on the 4.20 um track, and the cell's
+own Metal2 ran on both tracks, ending 0.12 um below the first point and passing over the second. The
+generator made sure that every pin had two access points in Metal1 but let the cell's Metal2 of other
+nets take them. This was the generator's fault and was fixed there. An access point now keeps the
+cell's Metal2 of every other net as far away as another net's wire end (two rows), because the
+block's Via1 lands a Metal2 pad of the same size on it. tests/test_rules.py covers the rule just past
+its limit in both orders. The fix redrew rh_tinv_rsr_1 and rh_inv_rsr_1 and made rh_buf_1 one site
+wider (doc/generator.rst).

@@ -7,8 +7,10 @@ FD-SOI to bulk on our own 5.04 um row. Every cell is placed and routed inside by
 models (OR-Tools), one for placement and one for routing, linked by cuts, and drawn with klayout.db.
 
 This release holds the row template, the generator, the RSR and plain stacked inverters
-(rh_inv_rsr_1, rh_inv_stack_1), the RSR tristate inverter (rh_tinv_rsr_1) and the fill cells
-(rh_fill_1, _2, _4, _8), with their LEF, Liberty at typ_1p20V_25C and slow_1p08V_125C, and Verilog. What is not met yet is listed in signoff/pending.
+(rh_inv_rsr_1, rh_inv_stack_1), the RSR buffer (rh_buf_1), the RSR tristate inverter
+(rh_tinv_rsr_1) and the fill cells (rh_fill_1, _2, _4, _8), with their LEF, Liberty at
+typ_1p20V_25C and slow_1p08V_125C, and Verilog. The central block places and routes every one of
+them with OpenROAD-flow-scripts on our own platform. What is not met yet is listed in signoff/pending.
 
 ## Commands
 
@@ -17,7 +19,7 @@ Both commands do all of their own set-up on a fresh machine, from the project's 
 | command | what it does |
 |---|---|
 | `make` | creates a virtual environment under build/venv with the pinned packages of requirements.txt, builds every cell from cells/ into build/gds and build/lef, extracts them with `signoff extract` and characterises them into build/lib and build/verilog |
-| `make check` | runs the unit tests, builds and characterises every cell from source and runs `signoff run signoff/central.toml` |
+| `make check` | runs the unit tests, builds and characterises every cell from source, writes the flow platform to build/platform, places and routes the central block under build/blocks/central and runs `signoff run signoff/central.toml` |
 
 `make views` copies the built LEF, Liberty and Verilog into views/, where they are committed. `make
 redraw` draws the cells again from their saved solutions without solving.
@@ -31,16 +33,21 @@ redraw` draws the cells again from their saved solutions without solving.
 - ngspice with OSDI support (version 45 is on our machines), run with PDK=ihp-sg13g2 by the
   characteriser.
 - OpenSTA (`sta`) and Yosys, with which the tests read the three-state Liberty and Verilog.
+- OpenROAD-flow-scripts under $FLOW_HOME with `openroad` and KLayout on the path, for the central
+  block. The block takes the kit's technology LEF, RC values and layer map from
+  $FLOW_HOME/platforms/ihp-sg13g2 in place.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| rhcells/ | the Python package: rules, template, schematic reader, placement and routing models (place.py, route.py) and the width search (search.py), drawing, LEF writer, build, and rhcells/characterise (ngspice decks, Liberty and Verilog writers) |
+| rhcells/ | the Python package: rules, template, schematic reader, placement and routing models (place.py, route.py) and the width search (search.py), drawing, LEF writer, build, rhcells/characterise (ngspice decks, Liberty and Verilog writers), the platform writer (platform.py) and the block runner (block.py) |
 | cells/ | hand-written schematics (CELL.spice) and recipes (CELL.toml) |
 | views/ | committed LEF abstracts (views/lef), Liberty (views/lib) and Verilog (views/verilog), all generated |
+| platform/ | the flow platform's sources (config.mk, tracks, power grid, RC), copied to build/platform with our views |
+| blocks/central | the central block: netlist and its generator, SDC and flow configuration |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | template, generator, characterisation, cells and the design review |
+| doc/ | template, generator, characterisation, cells, blocks and the design review |
 | tests/ | unit tests, our own inputs in tests/cases, the planted faults in tests/faults |
 
 CI runs `.ci/run`, which installs what is missing and then calls `make check`.
