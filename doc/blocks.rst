@@ -104,9 +104,9 @@ blocks/central/config.mk sets the following.
 Results
 -------
 
-The figures come from one run of ``python -m rhcells.block blocks/central --jobs 6`` at the commit
-that added this file, on six cores of the development machine, and its sign-off from ``signoff run
-signoff/central.toml`` on the same build.
+The figures come from the block stage of ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at
+commit f044294, which took 76 s with the platform, and from signoff's routed check in the same run.
+A run with ``--jobs 6`` on six cores gave the same figures.
 
 ================================  ==================================================
 Figure                            Value
@@ -127,7 +127,13 @@ signoff routed                    every cell as now drawn; KLayout DRC clean; LV
                                   992 devices match
 ================================  ==================================================
 
-The router's pin access worked on 8 unique instance patterns and reported 34 pins complete. signoff's routed check does not judge the
+The logic area checks by hand against the cells' areas: 64 x 12.096 + 64 x 9.677 + 32 x 29.030 +
+20 x 19.354 = 2,709.5 um2. With the 212 fill cells the block holds 392 instances, which is signoff's
+routed_instances figure for the same run. The router's pin access worked on 8 unique instance
+patterns and reported 34 pins complete. The
+runner also sums the routed signal wires of the final database and fails when that sum and the
+router's wire length differ by more than 5 %. A 2-core run of the same block, after the runner began
+to read it, gave 2,766.7 um against the router's 2,731 um. signoff's routed check does not judge the
 block's timing, antennas or density, and nothing else here checks them.
 
 Pin access

@@ -25,12 +25,12 @@ row of the pending list that stands for it.
      - Test or run
    * - The central block cannot get through the flow. With only the central cells in the Liberty, repair_design stops with RSZ-0022 because there is no buffer, and clock-tree synthesis has none either. Before that, Yosys's ``check -assert -mapped`` rejects the tristate bus (two Z pins on one net), and the floorplan asks for a tie cell.
      - high
-     - rh_buf_1 joins the central set. The central netlist goes in through SYNTH_NETLIST_FILES, and the block sets SKIP_REPAIR_TIE_FANOUT and DONT_BUFFER_PORTS.
-     - The central block run in CI reaching 6_final.odb and passing signoff's routed check. Not built yet, because the block comes with the tristate inverter, the flip-flop and the buffer. Pending row ``central:routed``.
+     - rh_buf_1 joins the central set. The central netlist goes in through SYNTH_NETLIST_FILES, and the block sets SKIP_REPAIR_TIE_FANOUT and DONT_BUFFER_PORTS. Two more steps emptied the block on its first runs: the floorplan's ``eliminate_dead_logic`` kept one driver per bus and removed 165 of the 180 instances, and timing-driven placement began by removing all 20 rh_buf_1. Every instance is now held by a dont-touch through the floorplan, and placement is not timing-driven (doc/blocks.rst).
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commit f044294: the central block, with every row cell of signoff/central.toml, reached 6_final.odb, and signoff's routed check passed on it (KLayout DRC clean, LVS 992 devices match). The block runner fails when the final database holds fewer instances of a cell than the netlist, and ``tests/test_platform.py`` covers it and the platform writer on missing and garbled views.
    * - A 0.085 um grid meets the Metal2 tracks (x = 0.24 + 0.48k) only at every 17th track, first at x = 4.08 um. Neither inverter then has a Via1 point, so two access points per pin cannot be met. Cell edges at multiples of 0.48 um are off that grid, and the 0.42 um Metal1 tracks miss the gate contact slot (y = 2.12 to 2.50 um).
      - high
      - Devices and Metal1 on a 0.08 um grid in x (site 6 steps, track offset 3 steps). Metal2 and Via1 only on the tracks, every y on a 0.03 um grid, and the template snapped to both.
-     - ``tests/test_template.py::test_template_on_grid``, ``tests/test_generator.py::test_metal2_and_via1_on_tracks`` and ``tests/test_generator.py::test_pins_have_two_access_points``.
+     - ``tests/test_template.py::test_template_on_grid``, ``tests/test_generator.py::test_metal2_and_via1_on_tracks`` and ``tests/test_generator.py::test_pins_have_two_access_points``. In the central block the router reached every pin by Via1, with no pin left without an access point, once the generator kept the access points clear of the cell's own Metal2 (``tests/test_rules.py::test_access_point_keeps_other_metal2_away``, doc/blocks.rst).
    * - A cell whose solve ran out of its count stopped the build. ``make check`` then failed before signoff read the pending list, and the central block could not reach an open sign-off.
      - high
      - An unsolved cell gets a status file and no views, and the build goes on. The solve is deterministic, so the cell stays an unbuilt pending row until it solves. A missing or garbled status file fails the build.
@@ -38,11 +38,11 @@ row of the pending list that stands for it.
    * - On 2 cores the planned stages added up to 74 minutes. Cutting the solver count or the bisection steps on small machines changes the flip-flop's LEF and moves setup and hold by 0.7 to 12 ps, while the rebuilt check allows 0.5 ps.
      - high
      - The budget is set for 2 cores at 51 minutes, with one configuration for every machine. A stage that grows is cut in its own work, the same on every machine.
-     - ``.ci/run`` prints every stage's time. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 30 min 8 s at commit a085b53: unit tests 374 s, generation 1,205 s (most of it rh_tinv_rsr_1), characterisation 129 s and sign-off 55 s. That is inside the 50 minutes, but generation is about three times its 7-minute line (doc/generator.rst). The rebuilt check there found the LEF, Liberty and Verilog equal to the committed views, and a build of every cell with three jobs on six cores gave GDS and LEF byte-equal to the 2-core build. The block stage is not built yet.
+     - ``.ci/run`` prints every stage's time. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 21 min 34 s at commit f044294: install 22 s, unit tests 216 s, generation 838 s (653 s of CPU for rh_tinv_rsr_1), extraction 3 s, characterisation 95 s, the block with its platform 76 s and sign-off 44 s. That is inside the 50 minutes, but generation is twice its 7-minute line (doc/generator.rst). The rebuilt check there found the LEF, Liberty and Verilog equal to the committed views, which came from builds with one cell per two cores and a characterisation on six workers. An earlier run at commit a085b53, on another machine, took 30 min 8 s.
    * - Characterisation needs about four times its budget. One deck per point gives about 8,300 decks at tt and ss, or 179 core-minutes against a 10-minute stage on 8 cores. Loading the models dominates short runs (a 2.5 ns transient of the extracted flip-flop took 0.95 s).
      - high
      - One deck per job loads the models once and steps its points with alter and reset. Setup and hold searches start from the result at the neighbouring slew and take a fixed number of steps.
-     - ``tests/test_characterise.py::test_central_set_jobs_and_model_loads`` counts six jobs for the central set, each one deck that loads the models once and runs 49 transients (163 for the tristate inverter). ``.ci/run`` on a clean clone under ``taskset -c 0,1`` characterised the three cells at tt and ss in 129 s at commit a085b53, and its rebuilt check found the Liberty equal to the committed one, built on six workers.
+     - ``tests/test_characterise.py::test_central_set_jobs_and_model_loads`` counts eight jobs for the central set, each one deck that loads the models once and runs 49 transients (163 for the tristate inverter). ``.ci/run`` on a clean clone under ``taskset -c 0,1`` characterised the four cells at tt and ss in 95 s at commit f044294, and its rebuilt check found the Liberty equal to the committed one, built on six workers.
    * - The budget had no line for the hardening study, which runs in every CI run. About 9,400 runs for the study cells at two corners (over 200 core-minutes), and the two-node stage had no bound.
      - high
      - One deck per search, stepping the charge with alterparam and reset. The sign-off rows hold at tt with the reason written, and the two-node stage takes the two devices of each stack. ``make study`` runs ss and the two-node stage outside CI.

@@ -212,12 +212,15 @@ Results
 
 The figures below come from one run of ``python -m rhcells.build --jobs 1`` for each group of cells,
 restricted to two cores with ``taskset``, on the 8-core development machine with the models and counts
-of commit e1b5fbb, which this release keeps. The three test
-cases (tests/cases/tc_nand3, tc_aoi22_inv and tc_logic34) were written for this table and are not
-library cells. In ``.ci/run`` on a clean clone under ``taskset -c 0,1``, the generation stage of the
-library took 1,205 s. CPU is the process time of the cell's build, and model sizes are the largest built for
-the cell. A gap of 100 % means that the routing kept was the first one found, with Metal2, because its
-improvement ended without a bound.
+of commit f044294, which added the pin access rule. The three test cases (tests/cases/tc_nand3,
+tc_aoi22_inv and tc_logic34) were written for this table and are not library cells. CPU is the
+process time of the cell's build, and model sizes are the largest built for the cell. A gap of 100 %
+means that the routing kept was the first one found, with Metal2, because its improvement ended
+without a bound. CPU times compare only within the table. The placement model of tc_logic34 did not
+change with the pin access rule, and it took 400 s here against 681 s on the machine of the last
+release. In ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commit f044294 the generation
+stage took 838 s, with 653 s of CPU for rh_tinv_rsr_1, 208 s for rh_buf_1, 43 s for rh_inv_rsr_1
+and 5 s for rh_inv_stack_1.
 
 .. list-table::
    :header-rows: 1
@@ -238,50 +241,60 @@ improvement ended without a bound.
      - yes
      - 1
      - 1,008 / 3,583
-     - 5,810 / 18,918
+     - 5,810 / 19,218
      - not built
-     - 27 %
-     - 9 s
+     - 26 %
+     - 8 s
    * - rh_inv_rsr_1
      - 4
      - 5 sites
      - yes, 4 sites by four cuts on flips and shares
      - 6
      - 1,185 / 4,842
-     - 5,493 / 18,194
-     - 10,000 / 34,414
+     - 5,493 / 18,419
+     - 10,000 / 34,714
      - 19 %
-     - 84 s
+     - 59 s
+   * - rh_buf_1
+     - 8
+     - 8 sites
+     - no, 7 sites undecided
+     - 8
+     - 3,807 / 16,886
+     - 12,988 / 43,194
+     - 22,486 / 82,684
+     - 34 %
+     - 218 s
    * - rh_tinv_rsr_1
      - 10
      - 12 sites
      - no, 9 to 11 sites undecided
-     - 15
+     - 16
      - 8,326 / 35,775
-     - 25,451 / 92,013
-     - 58,293 / 218,354
+     - 26,677 / 96,305
+     - 58,293 / 223,604
      - 100 %
-     - 1,322 s
+     - 759 s
    * - tc_nand3
      - 6
      - 7 sites
      - no, 6 sites undecided
      - 8
      - 3,272 / 12,779
-     - 11,701 / 40,523
-     - 24,581 / 89,962
+     - 11,701 / 41,348
+     - 24,581 / 92,462
      - 100 %
-     - 254 s
+     - 119 s
    * - tc_aoi22_inv
      - 10
      - not solved
      - no, 8 to 10 sites undecided, count out at 11
      - 14
      - 8,600 / 35,555
-     - 27,717 / 98,391
-     - 58,732 / 223,156
+     - 27,717 / 100,316
+     - 58,732 / 233,956
      - none
-     - 1,240 s
+     - 715 s
    * - tc_logic34
      - 34
      - not solved
@@ -291,20 +304,22 @@ improvement ended without a bound.
      - not built
      - not built
      - none
-     - 681 s
+     - 400 s
 
 The targets were each inverter under 60 CPU s, rh_tinv_rsr_1 solved within its counts, and the
-34-device case solved in under 5 CPU minutes, all on 2 cores. rh_inv_stack_1 meets its target.
-rh_inv_rsr_1 misses it at 84 s, of which most goes to proving 4 sites unroutable.
-rh_tinv_rsr_1 is solved, but only just: its last solve ended 2.7 units past the cell's count of 300,
-which the ledger allows because a solve is started while some count is left. It took 22 CPU minutes,
-against the 12 that the plan gives the generation of every cell, and its routing uses Metal2. The
-34-device case is missed outright, and so is the 10-device tc_aoi22_inv.
+34-device case solved in under 5 CPU minutes, all on 2 cores. Both inverters are under 60 s on this
+machine, rh_inv_rsr_1 only just. rh_tinv_rsr_1 is solved, but only just: its last solve ended 4.9
+units past the cell's count of 300, which the ledger allows because a solve is started while some
+count is left. Its routing uses Metal2. The 34-device case is missed outright, and so is the
+10-device tc_aoi22_inv. The buffer is two RSR inverters, and before the pin access rule it solved at
+7 sites with one Metal2 wire over one of its input's access points. With the rule, the whole-cell
+proofs at 7 sites ran out of their count, and it is drawn at 8 sites without Metal2.
 
 Three things cost the most. First, at the least widths most placements are unroutable, and each one
-takes a window solve, a whole-cell proof and a proof for every column, about 90 s of CPU for the tinv.
-The whole-cell proofs run with the placement as assumptions, which CP-SAT's presolve cannot use, and
-they spend about 13 s of CPU for each unit of deterministic time on this machine. Second, the
+takes a window solve, a whole-cell proof and a proof for every column, about 90 s of CPU for the tinv
+on the machine of the last release. The whole-cell proofs run with the placement as assumptions,
+which CP-SAT's presolve cannot use, and there they spent about 13 s of CPU for each unit of
+deterministic time. Second, the
 placement model's objective (the summed span) does not see what makes a placement unroutable, which
 is mostly the two gap tracks (2.10 and 2.52 um) that every gate contact and every net going from the
 NMOS to the PMOS row must share. Third, for tc_logic34 the placement model itself finds nothing. With

@@ -28,20 +28,29 @@ METRICS = {
 ACCESS = {"access_points_generated": "#stdCellGenAp", "access_points_planar": "#stdCellValidPlanarAp",
           "access_points_via": "#stdCellValidViaAp", "pins_without_access": "#stdCellPinNoAp"}
 
+# instances by master and the routed wire length, read from the final database
 COUNT_SCRIPT = """\
-read_db {odb}
-set counts [dict create]
-set areas [dict create]
-foreach inst [[ord::get_db_block] getInsts] {{
-  set master [$inst getMaster]
-  dict incr counts [$master getName]
-  dict set areas [$master getName] [expr {{[$master getWidth] * [$master getHeight]}}]
-}}
-set micron [[ord::get_db_block] getDbUnitsPerMicron]
-dict for {{master count}} $counts {{
-  puts "master $master $count [expr {{[dict get $areas $master] / double($micron * $micron)}}]"
-}}
+import sys
+import odb
+database = odb.dbDatabase.create()
+odb.read_db(database, sys.argv[1])
+block = database.getChip().getBlock()
+micron = block.getDbUnitsPerMicron()
+masters = {}
+for inst in block.getInsts():
+    master = inst.getMaster()
+    count, area = masters.get(master.getName(), (0, master.getWidth() * master.getHeight() / micron ** 2))
+    masters[master.getName()] = (count + 1, area)
+for name, (count, area) in sorted(masters.items()):
+    print("master", name, count, area)
+length = 0
+for net in block.getNets():
+    if net.getSigType() not in ("POWER", "GROUND") and net.getWire() is not None:
+        length += net.getWire().getLength()
+print("wire", length / micron)
 """
+# the router's wire length and the database's may differ by patches and pin access, not by more
+WIRE_AGREEMENT = 0.05
 
 
 class BlockError(RuntimeError):
@@ -106,18 +115,23 @@ def stage_folder(work, kind, design):
 
 
 def read_metrics(logs):
-    figures = {}
-    for name, (file, key) in METRICS.items():
+    loaded = {}
+    for file in sorted({file for file, _ in METRICS.values()}):
         path = logs / file
         try:
-            data = json.loads(path.read_text())
+            loaded[file] = json.loads(path.read_text())
         except FileNotFoundError:
             raise BlockError(f"{path}: no metrics") from None
         except json.JSONDecodeError as error:
             raise BlockError(f"{path}: unreadable metrics ({error})") from None
-        if key not in data or not isinstance(data[key], (int, float)):
-            raise BlockError(f"{path}: no figure {key}")
-        figures[name] = data[key]
+        if not isinstance(loaded[file], dict):
+            raise BlockError(f"{path}: unreadable metrics (not an object)")
+    figures = {}
+    for name, (file, key) in METRICS.items():
+        value = loaded[file].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BlockError(f"{logs / file}: no figure {key}")
+        figures[name] = value
     return figures
 
 
@@ -141,21 +155,41 @@ def read_access(log):
     return figures
 
 
-def count_masters(odb, work):
-    script = work / "count_masters.tcl"
-    script.write_text(COUNT_SCRIPT.format(odb=odb.resolve()))
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+def read_database(odb, work):
+    """Instances and area by master, and the signal wire length, of the final database."""
+    if not odb.exists():
+        raise BlockError(f"{odb}: no final database")
+    script = work / "count_masters.py"
+    script.write_text(COUNT_SCRIPT)
+    result = subprocess.run(["openroad", "-python", "-no_init", "-no_splash", "-exit", str(script), str(odb.resolve())],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BlockError(f"openroad could not read {odb}:\n{result.stderr[-2000:]}")
-    masters = {}
-    for line in result.stdout.splitlines():
-        if line.startswith("master "):
-            _, master, count, area = line.split()
-            masters[master] = (int(count), float(area))
+    return parse_database(result.stdout, odb)
+
+
+def parse_database(text, source):
+    masters, length = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        try:
+            if words[:1] == ["master"] and len(words) == 4:
+                masters[words[1]] = (int(words[2]), float(words[3]))
+            elif words[:1] == ["wire"] and len(words) == 2:
+                length = float(words[1])
+        except ValueError:
+            raise BlockError(f"{source}: cannot read '{line.strip()}'") from None
     if not masters:
-        raise BlockError(f"{odb}: no instances")
-    return dict(sorted(masters.items()))
+        raise BlockError(f"{source}: no instances")
+    if length is None:
+        raise BlockError(f"{source}: no wire length")
+    return dict(sorted(masters.items())), length
+
+
+def check_wire_length(router, database):
+    if abs(router - database) > WIRE_AGREEMENT * max(router, database):
+        raise BlockError(f"the router's wire length ({router:g} um) and the database's ({database:g} um) "
+                         f"differ by more than {WIRE_AGREEMENT:.0%}")
 
 
 def check_kept(netlist_counts, masters):
@@ -205,8 +239,10 @@ def main():
         logs = stage_folder(work, "logs", design)
         figures = read_metrics(logs)
         figures.update(read_access(logs / "5_2_route.log"))
-        masters = count_masters(results / "6_final.odb", work)
+        masters, length = read_database(results / "6_final.odb", work)
         check_kept(counts, masters)
+        check_wire_length(figures["wire_length_um"], length)
+        figures["wire_length_database_um"] = round(length, 3)
         figures.update(logic_figures(masters, figures["core_area_um2"]))
     except (BlockError, PlatformError) as error:
         print(f"block {design}: {error}", file=sys.stderr)

@@ -195,6 +195,14 @@ def write(build, sources, configuration, out):
         check_liberty(path, cells)
     for name in cells:
         check_gds(build / "gds" / f"{name}.gds", name)
+
+    # one GDS of every cell, as the flow's merge reads it
+    merged = kdb.Layout()
+    for name in cells:
+        merged.read(str(build / "gds" / f"{name}.gds"))
+    for top in merged.top_cells():
+        if top.name not in cells:
+            raise PlatformError(f"{build / 'gds'}: stray top cell {top.name}")
     for source in SOURCES:
         if not (sources / source).exists():
             raise PlatformError(f"{sources / source}: platform source missing")
@@ -215,15 +223,7 @@ def write(build, sources, configuration, out):
     (part / "lef" / f"{LIBRARY}.lef").write_text("\n".join(lef))
     for path in libraries:
         shutil.copy(path, part / "lib" / path.name)
-
-    # one GDS of every cell, as the flow's merge reads it
-    layout = kdb.Layout()
-    for name in cells:
-        layout.read(str(build / "gds" / f"{name}.gds"))
-    for top in list(layout.top_cells()):
-        if top.name not in cells:
-            raise PlatformError(f"{build / 'gds'}: stray top cell {top.name}")
-    layout.write(str(part / "gds" / f"{LIBRARY}.gds"))
+    merged.write(str(part / "gds" / f"{LIBRARY}.gds"))
 
     part.rename(out)
     return cells

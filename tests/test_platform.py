@@ -192,7 +192,7 @@ def test_metrics_are_read(tmp_path):
     assert figures["route_violations"] == 0 and figures["core_area_um2"] == 4978.7
 
 
-@pytest.mark.parametrize("case", ["missing file", "missing key", "garbled", "not a number"])
+@pytest.mark.parametrize("case", ["missing file", "missing key", "garbled", "not a number", "not an object"])
 def test_bad_metrics_fail(tmp_path, case):
     if case == "missing file":
         metrics(tmp_path)
@@ -201,6 +201,8 @@ def test_bad_metrics_fail(tmp_path, case):
         metrics(tmp_path, route={"detailedroute__route__wirelength": 5000, "detailedroute__route__vias": 900})
     elif case == "garbled":
         metrics(tmp_path, report='{"finish__design__core__area": 4978')
+    elif case == "not an object":
+        metrics(tmp_path, route="[0, 5000, 900]")
     else:
         metrics(tmp_path, route={"detailedroute__route__drc_errors": "ERR", "detailedroute__route__wirelength": 5000,
                                  "detailedroute__route__vias": 900})
@@ -255,3 +257,42 @@ def test_logic_figures_leave_fill_out():
     masters = {"rh_fill_8": (10, 19.35), "rh_inv_rsr_1": (4, 12.5), "rh_buf_1": (2, 20.0)}
     figures = block.logic_figures(masters, 200.0)
     assert figures == {"logic_instances": 6, "logic_area_um2": 90.0, "utilisation": 0.45}
+
+
+DATABASE = "master rh_buf_1 20 19.3536\nmaster rh_fill_1 54 2.4192\nwire 2766.705\n"
+
+
+def test_database_figures_are_read():
+    masters, length = block.parse_database(DATABASE, "6_final.odb")
+    assert masters == {"rh_buf_1": (20, 19.3536), "rh_fill_1": (54, 2.4192)}
+    assert length == 2766.705
+
+
+@pytest.mark.parametrize("text", ["", DATABASE.replace("wire 2766.705\n", ""), DATABASE.replace(" 20 ", " twenty "),
+                                  "wire 12\n"])
+def test_bad_database_figures_fail(text):
+    with pytest.raises(block.BlockError, match="6_final.odb"):
+        block.parse_database(text, "6_final.odb")
+
+
+@pytest.mark.parametrize("router, database", [(1000.0, 1052.7), (1052.7, 1000.0)])
+def test_wire_lengths_apart_fail(router, database):
+    with pytest.raises(block.BlockError, match="differ"):
+        block.check_wire_length(router, database)
+
+
+@pytest.mark.parametrize("router, database", [(1000.0, 1052.0), (1052.0, 1000.0)])
+def test_wire_lengths_within_five_percent_pass(router, database):
+    block.check_wire_length(router, database)
+
+
+def test_gds_with_a_stray_top_cell_fails(tmp_path):
+    build, configuration = stage(tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(build / "gds" / "rh_buf_1.gds"))
+    layout.create_cell("rh_stray_1")
+    layout.write(str(build / "gds" / "rh_buf_1.gds"))
+    with pytest.raises(PlatformError, match="stray top cell rh_stray_1"):
+        write(tmp_path, build, configuration)
+    assert not (tmp_path / "platform").exists()
+    assert not (tmp_path / "platform.part").exists()

@@ -22,6 +22,7 @@ Both commands do all of their own set-up on a fresh machine, from the project's 
 | `make check` | runs the unit tests, builds and characterises every cell from source, writes the flow platform to build/platform, places and routes the central block under build/blocks/central and runs `signoff run signoff/central.toml` |
 
 `make views` copies the built LEF, Liberty and Verilog into views/, where they are committed. `make
+blocks` writes the platform and places and routes the central block (doc/blocks.rst). `make
 redraw` draws the cells again from their saved solutions without solving.
 
 ## Tools the project needs
