@@ -38,7 +38,7 @@ row of the pending list that stands for it.
    * - On 2 cores the planned stages added up to 74 minutes. Cutting the solver count or the bisection steps on small machines changes the flip-flop's LEF and moves setup and hold by 0.7 to 12 ps, while the rebuilt check allows 0.5 ps.
      - high
      - The budget is set for 2 cores at 51 minutes, with one configuration for every machine. A stage that grows is cut in its own work, the same on every machine.
-     - ``.ci/run`` prints every stage's time. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 21 min 34 s at commit f044294: install 22 s, unit tests 216 s, generation 838 s (653 s of CPU for rh_tinv_rsr_1), extraction 3 s, characterisation 95 s, the block with its platform 76 s and sign-off 44 s. That is inside the 50 minutes, but generation is twice its 7-minute line (doc/generator.rst). The rebuilt check there found the LEF, Liberty and Verilog equal to the committed views, which came from builds with one cell per two cores and a characterisation on six workers. An earlier run at commit a085b53, on another machine, took 30 min 8 s.
+     - ``.ci/run`` prints every stage's time. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 21 min 34 s at commit f044294: install 22 s, unit tests 216 s, generation 838 s (653 s of CPU for rh_tinv_rsr_1), extraction 3 s, characterisation 95 s, the block with its platform 76 s and sign-off 44 s. That is inside the 50 minutes, but generation is twice its 7-minute line (doc/generator.rst). The rebuilt check there found the LEF, Liberty and Verilog equal to the committed views, which came from builds with one cell per two cores and a characterisation on six workers. A run in an earlier session, at commit a085b53, took 30 min 8 s.
    * - Characterisation needs about four times its budget. One deck per point gives about 8,300 decks at tt and ss, or 179 core-minutes against a 10-minute stage on 8 cores. Loading the models dominates short runs (a 2.5 ns transient of the extracted flip-flop took 0.95 s).
      - high
      - One deck per job loads the models once and steps its points with alter and reset. Setup and hold searches start from the result at the neighbouring slew and take a fixed number of steps.

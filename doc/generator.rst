@@ -217,7 +217,7 @@ tc_aoi22_inv and tc_logic34) were written for this table and are not library cel
 process time of the cell's build, and model sizes are the largest built for the cell. A gap of 100 %
 means that the routing kept was the first one found, with Metal2, because its improvement ended
 without a bound. CPU times compare only within the table. The placement model of tc_logic34 did not
-change with the pin access rule, and it took 400 s here against 681 s on the machine of the last
+change with the pin access rule, and it took 400 s here against 681 s in the run of the last
 release. In ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commit f044294 the generation
 stage took 838 s, with 653 s of CPU for rh_tinv_rsr_1, 208 s for rh_buf_1, 43 s for rh_inv_rsr_1
 and 5 s for rh_inv_stack_1.
@@ -317,7 +317,7 @@ proofs at 7 sites ran out of their count, and it is drawn at 8 sites without Met
 
 Three things cost the most. First, at the least widths most placements are unroutable, and each one
 takes a window solve, a whole-cell proof and a proof for every column, about 90 s of CPU for the tinv
-on the machine of the last release. The whole-cell proofs run with the placement as assumptions,
+in the run of the last release. The whole-cell proofs run with the placement as assumptions,
 which CP-SAT's presolve cannot use, and there they spent about 13 s of CPU for each unit of
 deterministic time. Second, the
 placement model's objective (the summed span) does not see what makes a placement unroutable, which
