@@ -296,3 +296,20 @@ def test_gds_with_a_stray_top_cell_fails(tmp_path):
         write(tmp_path, build, configuration)
     assert not (tmp_path / "platform").exists()
     assert not (tmp_path / "platform.part").exists()
+
+
+def test_flow_that_stops_fails_with_its_log(tmp_path, monkeypatch):
+    flow = tmp_path / "flow"
+    flow.mkdir()
+    (flow / "Makefile").write_text("all:\n\t@echo floorplan went wrong\n\t@false\n")
+    (tmp_path / "platform").mkdir()
+    (tmp_path / "platform" / "config.mk").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    with pytest.raises(block.BlockError, match="(?s)the flow stopped.*floorplan went wrong"):
+        block.run_flow(ROOT / "blocks" / "central", tmp_path / "platform", tmp_path / "work", 1)
+
+
+def test_flow_without_flow_home_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(block.BlockError, match="FLOW_HOME"):
+        block.run_flow(ROOT / "blocks" / "central", tmp_path / "platform", tmp_path / "work", 1)
