@@ -9,12 +9,14 @@ kit's DRC and LVS on its final GDS.
 Central block
 -------------
 
-The block is a two-bus selector. Each of its 32 lanes takes one data input through a chain of four
-inverters, alternately rh_inv_rsr_1 and rh_inv_stack_1, to an rh_tinv_rsr_1 that drives one of two
-shared buses. Each select bit is buffered once by rh_buf_1 and enables lane k of both buses. The
-select inputs must be one-hot, so that exactly one driver is on per bus. Each bus reaches its output through two rh_buf_1. With four inversions in the chain and one in
-the tinv, ``q[b]`` is the complement of the selected ``d{b}[k]``. When the flip-flop is drawn, the block
-becomes a hardened shift register with a tristate bus.
+The block is a two-bus selector. Each of its 32 lanes, 16 on each bus, takes one data input through
+a chain of four inverters, alternately rh_inv_rsr_1 and rh_inv_stack_1, to an rh_tinv_rsr_1 that
+drives the lane's bus. Each select bit is buffered once by rh_buf_1 and enables lane k of both
+buses. The select inputs must be one-hot, so that exactly one driver is on per bus. Each bus reaches
+its output through two rh_buf_1. With four inversions in the chain and one in the tinv, ``q[b]`` is
+the complement of the selected ``d{b}[k]``. The netlist holds no fill, and the flow's fill step adds
+every fill cell. When the flip-flop is drawn, the block becomes a hardened shift register with a
+tristate bus.
 
 =========  =========  ======  =========================================================
 Port       Direction  Width   Function
