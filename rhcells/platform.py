@@ -9,6 +9,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .characterise import CharacteriseError
+from .characterise.liberty import read_library
+
 SITE = "RhCoreSite"
 LIBRARY = "rh_sg13g2"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -151,27 +154,33 @@ def site_text(path):
 
 
 def check_liberty(path, cells):
-    if not Path(path).exists():
-        raise PlatformError(f"{path}: no such Liberty file")
-    text = Path(path).read_text()
-    if text.count("{") != text.count("}") or not text.strip():
-        raise PlatformError(f"{path}: braces do not balance")
-    found = set(re.findall(r"\bcell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", text))
+    try:
+        library = read_library(path)
+    except CharacteriseError as error:
+        raise PlatformError(str(error)) from None
+    found = {cell.args[0] for cell in library.all("cell") if cell.args}
     missing = [name for name in cells if name not in found]
     if missing:
         raise PlatformError(f"{path}: no Liberty for {', '.join(missing)}")
 
 
-def check_gds(path, name):
-    if not Path(path).exists():
-        raise PlatformError(f"{path}: no layout for {name}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PlatformError(f"{path}: unreadable ({error})") from None
-    if layout.cell(name) is None:
-        raise PlatformError(f"{path}: no cell {name}")
+def merge_layouts(folder, cells):
+    """One layout of every cell's GDS, each of which must hold its cell; no other top cell."""
+    merged = kdb.Layout()
+    for name in cells:
+        path = folder / f"{name}.gds"
+        if not path.exists():
+            raise PlatformError(f"{path}: no layout for {name}")
+        try:
+            merged.read(str(path))
+        except RuntimeError as error:
+            raise PlatformError(f"{path}: unreadable ({error})") from None
+        if merged.cell(name) is None:
+            raise PlatformError(f"{path}: no cell {name}")
+    for top in merged.top_cells():
+        if top.name not in cells:
+            raise PlatformError(f"{folder}: stray top cell {top.name}")
+    return merged
 
 
 def named_cells(text):
@@ -193,16 +202,9 @@ def write(build, sources, configuration, out):
     libraries = [build / "lib" / f"{LIBRARY}_{corner}.lib" for corner in CORNERS]
     for path in libraries:
         check_liberty(path, cells)
-    for name in cells:
-        check_gds(build / "gds" / f"{name}.gds", name)
 
     # one GDS of every cell, as the flow's merge reads it
-    merged = kdb.Layout()
-    for name in cells:
-        merged.read(str(build / "gds" / f"{name}.gds"))
-    for top in merged.top_cells():
-        if top.name not in cells:
-            raise PlatformError(f"{build / 'gds'}: stray top cell {top.name}")
+    merged = merge_layouts(build / "gds", cells)
     for source in SOURCES:
         if not (sources / source).exists():
             raise PlatformError(f"{sources / source}: platform source missing")

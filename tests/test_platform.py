@@ -79,7 +79,7 @@ def test_unbalanced_liberty_fails(tmp_path):
     build, configuration = stage(tmp_path)
     path = build / "lib" / "rh_sg13g2_slow_1p08V_125C.lib"
     path.write_text(path.read_text().rstrip().rstrip("}"))
-    with pytest.raises(PlatformError, match="braces"):
+    with pytest.raises(PlatformError, match="slow_1p08V_125C.lib: a group is not closed"):
         write(tmp_path, build, configuration)
 
 
