@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS ?=
 
-.PHONY: all venv cells extract characterise redraw views platform blocks test signoff check clean
+.PHONY: all venv cells widths explore extract characterise redraw views platform blocks test signoff check clean
 
 all: characterise
 
@@ -17,6 +17,14 @@ venv: $(VENV)/done
 
 cells: venv
 	@start=$$(date +%s); $(PY) -m rhcells.build $(CELLS); status=$$?; echo "stage generate cells: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# every cell built at its recipe width must repeat the exploration's record and GDS at that width
+widths: cells
+	$(PY) -m rhcells.explore --check build $(CELLS)
+
+# each cell searched from its least width; writes cells/widths.toml, from which the recipes take their widths
+explore: venv
+	@start=$$(date +%s); $(PY) -m rhcells.explore $(CELLS); status=$$?; echo "stage explore: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # netlists with parasitics, from signoff itself, so that we characterise what it simulates
 extract: cells
@@ -49,7 +57,7 @@ test: venv
 signoff:
 	@start=$$(date +%s); signoff run signoff/central.toml; status=$$?; echo "stage sign-off: $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: test blocks signoff
+check: test widths blocks signoff
 
 clean:
 	rm -rf build/gds build/lef build/lib build/verilog build/characterise build/signoff build/extracted build/platform build/blocks

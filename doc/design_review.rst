@@ -8,8 +8,11 @@ could show. The plan was changed for each fault. Three rows about the TDC
 ring and the PFD come from a second review of the TDC part of the plan, done
 the same way. The last five come from a review of the change to two
 generator models, by one reviewer who saw only the requirements and the
-changed plan. Nothing was simulated for the TDC rows because the TDC cells do
-not exist yet.
+changed plan. The seven rows after those come from a review of recipe widths
+and the flip-flop's staging (findings 14 to 17) and from three single-reviewer
+readings of the generator rows that the plan added for cells past ten devices
+(findings 18 to 20), each reviewer seeing only the requirements and the plan.
+Nothing was simulated for the TDC rows because the TDC cells do not exist yet.
 
 The table records no results. Its last column names the test or run that
 covers each case and, where the part is not built yet, says so and gives the
@@ -77,7 +80,7 @@ row of the pending list that stands for it.
      - ``tests/test_search.py::test_moved_break_routes_where_the_first_does_not`` (tc_break at six sites, unroutable with its second inverter at column 24 and routed at 23, and no cut on flips and shares follows) and ``tests/test_search.py::test_cut_excludes_exactly_one_placement``.
    * - The whole-cell fallback has no bound. Rebuilt for each placement whose windowed routing fails, it takes minutes of Python for a flip-flop, and five cells of that size with four fallbacks each overrun the generation line.
      - high
-     - The whole-cell routing model of a width is built once, and each placement is fixed on it by assumptions. Every build and solve is charged to the cell's fixed count, and the placements of a width are bounded by a count.
+     - The whole-cell routing model of a width is built once, and each placement is fixed on it by assumptions. Every build and solve is charged to a fixed count, now one for each width, and the placements of a width are bounded by a count.
      - ``tests/test_search.py::test_status_records_builds_solves_and_placements`` reads the builds, solves and placements in the status of every test cell, and ``tests/test_search.py::test_placement_count_runs_out`` and ``tests/test_search.py::test_undecided_width_goes_on`` run the counts out. CI prints the generation stage on 2 cores.
    * - The plan's routing rules left out the Metal2 enclosure of Via1. Two nets ending on one Metal2 track with end vias at y = 1.26 and 1.68 um meet V1.b, but with the 0.05 um end caps of M2.c1 their ends are 0.13 um apart and fail M2.b.
      - medium
@@ -91,3 +94,31 @@ row of the pending list that stands for it.
      - medium
      - Every ring stage matches in cell, load and trim, with a dummy clock load on the nodes that clock no counter and one trim code for every stage. The LSB is measured as the width of every bin on the extracted TDC.
      - Comes with the TDC, which is not built yet. The TDC bench reports every bin width. Pending rows ``unbuilt:cell:rh_dco_stage_1``, ``unbuilt:block:tdc`` and ``unbuilt:tdc:lsb``.
+   * - A wildcard pending row either fails every run or lets a drawn failure through. signoff takes no row whose check is ``*`` alone, so the drawn flip-flop's missing Liberty fails liberty and arcs, and one row per miss under a locked ``flipflop:*`` would also let ``flipflop:drc`` or ``flipflop:lvs`` stand open with CI green.
+     - high
+     - Four locked rows, ``flipflop:logic``, ``flipflop:liberty``, ``flipflop:arcs`` and ``flipflop:routed``, so the lock refuses a row for any drawn check or for faults. They are in signoff/pending, copied from the lock.
+     - Comes with the flip-flop, which is not drawn yet. signoff/flipflop.toml must end OPEN in CI with exactly those four rows open and drc, abutment, lvs, pex, lef, original and faults passing for rh_dff_rsrld_1. Pending row ``unbuilt:cell:rh_dff_rsrld_1``.
+   * - One count for the whole search leaves the last widths no count. The 34-device test case spent about 17 units a width and all 300 by 31 sites, so at 28 sites the flip-flop could not afford one unroutable placement, and a build at the recipe width would start with more count than the search had there and could end elsewhere.
+     - high
+     - Each width has its own count, 20 units and 10 more per device, the same in the exploration and the build. A recipe states its width, the build solves at that width only, and ``make explore`` searches from the least width and writes cells/widths.toml, from which the recipes take their widths. Stage order is a recipe setting that comes with the placement work.
+     - ``make widths``, run by ``make check`` in CI, compares every library cell built at its recipe width, rh_tinv_rsr_1 among them, with the record and GDS of the exploration at that width in cells/widths.toml (RUN15). ``tests/test_explore.py::test_build_at_recipe_width_repeats_the_exploration`` does the same for tc_inv, and the other tests there plant a changed GDS, a changed record, a stale recipe width and a garbled table. The flip-flop's exploration run comes with the flip-flop (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
+   * - Two budget lines were already broken by measured figures. At f044294 the install and unit tests took 238 s against a 3-minute line, and generation kept 1.08 cores busy (909 s of cell CPU in 838 s), so five cells of 32 to 50 devices at 5 CPU minutes each would take the 2-core total past 60 minutes.
+     - medium
+     - The build runs as many cells at once as there are cores, each with its own two CP-SAT workers, the largest first. Cells are built at their recipe widths, and the unit tests solve their generator cases at fixed widths or with smaller counts, keeping every assertion. The lines are 5 CPU minutes for install and tests and 40 for generation.
+     - ``tests/test_generator.py::test_views_equal_one_cell_and_several_at_once`` compares the GDS and LEF of two test cells built one at a time and two at once. RUN16
+   * - CI never runs the staging configuration. The flip-flop is in neither signoff/central.toml nor a library configuration until its Liberty exists, so a flip-flop drawn with an LVS short would leave CI green.
+     - medium
+     - ``make check`` runs signoff on every configuration, central first, then flipflop while it exists, then library, and fails when any run fails.
+     - Comes with the flip-flop, which is not drawn yet. The flip-flop's fault patch must fail lvs under signoff/flipflop.toml in CI's faults check. Pending rows ``unbuilt:cell:rh_dff_rsrld_1`` and ``unbuilt:configuration:library``.
+   * - A cut from the proof's core comes back whole unless the proof runs on one worker without objective. Under the objective or on two workers, rh_tinv_rsr_1 at 9 sites returned all 100 assumptions as its core, so the cut was exactly the old one.
+     - medium
+     - Dropped with the row it reviewed. On a plain 6-device gate at 6 sites the one-worker proof gave cores of 13 of 36 assumptions, and each held every device's gate column, so no cut on such a core reaches the next shifted placement. The plan took cuts from the core out.
+     - No test is owed, because the row is not in the plan. The run is the measurement stated with the finding, made on the models of commit 2a3a096, which this project has not run again.
+   * - The first rows that replaced the core cut assumed what the routing model does not hold. The whole-cell model takes placement constraints only through assumptions, so it accepted placements that break the row order, pitch and pair distance, and a supply strip may reach its rail by a jog while a signal passes over it on Metal2.
+     - high
+     - Joint placement and routing first is dropped. Straight supply strips become a named restriction of the status, kept only if the test cases measure better with it.
+     - Comes with the placement steps, which are not built yet. A unit case where a strip would have to jog fails under the restriction with the restriction named in its status, and every placement that the restricted whole-cell model routes for the test cases is still allowed by the placement model.
+   * - Topologies first never returned to column variants, and cheap proofs bought no placements. With the assumption held to the end of a width and four placements a width, the column variants of tried topologies (finding 9's repair among them) were never tried, and the four-placement bound, not the units, ended each width of the measured gate.
+     - high
+     - The topology cut follows every failed routing, proved or undecided, holds for a fixed share of a width's placements and is then dropped, and the placements a width may try follow from its unit count.
+     - Comes with the placement steps, which are not built yet. Finding 9's case with more topologies than the share must route its moved-break placement, and a width's placement bound must grow when its proofs get cheaper. The agreement of the exploration and the build at a recipe width is checked by ``make widths`` now.

@@ -23,6 +23,7 @@ The recipe
    outputs = ["Y"]
    widest_finger = 1.12
    max_sites = 8
+   sites = 5
 
    [[pair]]
    devices = ["XMN1", "XMN2"]
@@ -35,7 +36,11 @@ A ``[[pair]]`` fixes the gate-to-gate distance D of a stacked pair, which must t
 diffusion. Both inverters use D = 0.43 um, the least that fits a contact between the gates
 (Cnt.f on both sides of a 0.16 um Cont asks 0.38, and the 0.08 um grid rounds it up), so that the
 stacked and RSR inverters differ only by the mid tie. A three-state output adds a ``[three_state]``
-table (``Z = "!EN"``). A cell without devices (fill) gives ``sites`` instead.
+table (``Z = "!EN"``). ``sites`` is the cell's width, taken from the exploration below, and
+``max_sites`` is the widest that the exploration tries. A recipe without ``sites`` is searched from the
+least width, so a new cell can start without one. A cell without devices (fill) gives only ``sites``.
+A width that is not a whole number of at least one site, or that is wider than ``max_sites``, stops
+the build with an error that names the recipe.
 
 Before anything is solved, every device is checked against the template. A device whose length is
 not 0.13 um, that is too narrow for one diffusion contact (under 0.30 um) or too wide for its region
@@ -139,7 +144,8 @@ each placement is fixed on it by assumptions, so it costs a solve and not a buil
 The search
 ----------
 
-The search tries widths from a lower bound (the longer diffusion row at the plain pitch) up to the
+The build solves at the recipe's width only. Without a width in the recipe, or in the exploration, the
+search tries widths from a lower bound (the longer diffusion row at the plain pitch) up to the
 recipe's ``max_sites``. At each width:
 
 #. One worker looks for a placement, and two then shorten its span from it as a hint. INFEASIBLE
@@ -158,9 +164,11 @@ recipe's ``max_sites``. At each width:
    is not proved least.
 #. When a routing needs Metal2, two more placements of the width are tried for one without it.
 
-Every build and every solve is charged to the cell's count. A solve is charged its deterministic time
-and a build 5e-5 units for each constraint, which is about its Python time on the development machine.
-The counts are constants of ``rhcells/search.py``, the same on every machine.
+Every build and every solve is charged to the count of its width. A solve is charged its deterministic
+time and a build 5e-5 units for each constraint, which is about its Python time on the development
+machine. Each width has a count of its own, 20 units and 10 more for each device, so what happens at
+one width never depends on what the narrower widths cost. The counts are constants of
+``rhcells/search.py``, the same on every machine.
 
 .. list-table::
    :header-rows: 1
@@ -183,19 +191,40 @@ The counts are constants of ``rhcells/search.py``, the same on every machine.
      - 4
    * - placements looked at for a routing without Metal2
      - 2
-   * - whole cell
-     - 300
+   * - each width
+     - 20 + 10 per device (60 for an inverter, 120 for rh_tinv_rsr_1)
 
 CP-SAT runs with seed 1 and two workers in its deterministic interleaved mode, so a rebuild gives the
 same GDS and LEF on every machine. Presolve probing and symmetry detection are switched off because on
 the inverters they took about half of the wall time.
 
-``build/gds/CELL.status`` records the status, width, whether the width is proved least, objective,
-bound and gap, the builds, solves and placements and the units charged, and one table for every width
-and every placement tried with the model sizes (variables and constraints), status, objective and
-time of each model. A cell whose widths are all infeasible, or whose counts run out with no routing,
+``build/gds/CELL.status`` records the status, width, how the width was found (``searched``), whether
+it is proved least, the restrictions in force (none yet), objective, bound and gap, the builds, solves
+and placements and the units charged, and one table for every width and every placement tried with
+the model sizes (variables and constraints), status, objective and time of each model. Each width's
+table also holds its own builds, solves, placements, units charged and count. A build at the recipe's
+width says that narrower widths were not searched in it, and one whose width did not route says that
+the recipe is out of date. A cell whose widths are all infeasible, or whose counts run out with no routing,
 gets that status and no views, and the build goes on with the other cells and lists it at the end.
 A missing or unreadable status file fails the build. There is no fallback to a non-exact method.
+
+Recipe widths and the exploration
+---------------------------------
+
+``make explore`` builds every cell under build/explore with the recipe's width ignored, so that each
+is searched from its least width up, and writes cells/widths.toml. For each cell the table gives the
+least width routed, whether every narrower width was proved infeasible, the statuses of the narrower
+widths, the restrictions needed, and two SHA-256 digests: one of the width's record and its placements
+in the status, and one of the GDS. The recipes take their ``sites`` from it. Because each width runs
+on its own count with fixed seeds and workers, the build at the recipe's width repeats exactly what
+the exploration did there. ``make widths`` (part of ``make check``) checks that for every library cell:
+the recipe's width must be the one in the table, the build must have solved at it, and both digests
+must match. After any change to the models, the counts or a cell, ``make explore`` is run again and
+the table and recipes are committed with the change.
+
+The build runs as many cells at once as there are cores, each with its own two CP-SAT workers and the
+largest cells first. CP-SAT's deterministic interleaved search does not depend on the load, so the
+views are the same whether the cells are built one at a time or several at once.
 
 What the grid costs
 -------------------

@@ -163,8 +163,16 @@ def read_recipe(path):
         if not isinstance(table, dict) or not all(isinstance(text, str) for text in table.values()):
             raise SchematicError(f"{path}: [{key}] gives each output a Liberty function as a string")
         tables[key] = dict(table)
+    widths = {}
+    for key, default in (("max_sites", 8), ("sites", 0)):
+        value = data.get(key, default)
+        if isinstance(value, bool) or not isinstance(value, int) or value < (1 if key in data else 0):
+            raise SchematicError(f"{path}: {key} must be a whole number of sites, at least 1, not {value!r}")
+        widths[key] = value
+    if widths["sites"] > widths["max_sites"] and "max_sites" in data:
+        raise SchematicError(f"{path}: sites = {widths['sites']} is wider than max_sites = {widths['max_sites']}")
     return Recipe(data["cell"], list(data.get("inputs", [])), list(data.get("outputs", [])), pairs,
-                  float(data.get("widest_finger", 0.0)), int(data.get("max_sites", 8)), int(data.get("sites", 0)),
+                  float(data.get("widest_finger", 0.0)), widths["max_sites"], widths["sites"],
                   tables["function"], tables["three_state"])
 
 

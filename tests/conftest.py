@@ -16,8 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 # Deterministic counts for the test builds. They are far below the library's
 # defaults and only big enough for the small test cells.
-COUNTS = {"place-limit": 5.0, "route-limit": 5.0, "whole-limit": 5.0, "cell-limit": 60.0, "improve-limit": 0.1,
-          "placements": 4}
+COUNTS = {"place-limit": 5.0, "route-limit": 5.0, "whole-limit": 5.0, "improve-limit": 0.1, "placements": 4}
 
 SESSION_CELLS = ["tc_inv", "tc_stack", "tc_narrow", "tc_one_contact", "tc_tight", "tc_fill"]
 
@@ -43,17 +42,33 @@ class InlinePool:
         return future
 
 
-def run_build(out, names, cells_dir=CASES, **counts):
+def count_flags(**counts):
+    flags = []
+    for key, value in {**COUNTS, **{key.replace("_", "-"): value for key, value in counts.items()}}.items():
+        flags += [f"--{key}", str(value)]
+    return flags
+
+
+def run_quietly(main, argv, out):
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        code = main(argv)
+    return SimpleNamespace(out=Path(out), code=code, stdout=stdout.getvalue(), stderr=stderr.getvalue())
+
+
+def run_build(out, names, cells_dir=CASES, jobs=1, explore=False, **counts):
     from rhcells import build
 
-    stdout, stderr = io.StringIO(), io.StringIO()
-    argv = ["--cells-dir", str(cells_dir), "--out", str(out), "--jobs", "1"]
-    for key, value in {**COUNTS, **{key.replace("_", "-"): value for key, value in counts.items()}}.items():
-        argv += [f"--{key}", str(value)]
-    argv += list(names)
-    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
-        code = build.main(argv)
-    return SimpleNamespace(out=Path(out), code=code, stdout=stdout.getvalue(), stderr=stderr.getvalue())
+    argv = ["--cells-dir", str(cells_dir), "--out", str(out), "--jobs", str(jobs)] + (["--explore"] if explore else [])
+    return run_quietly(build.main, argv + count_flags(**counts) + list(names), out)
+
+
+def run_exploration(out, names, cells_dir=CASES, **counts):
+    """Searches the cells from their least widths under out and writes out/widths.toml."""
+    from rhcells import explore
+
+    argv = ["--cells-dir", str(cells_dir), "--out", str(out), "--table", str(Path(out) / "widths.toml"), "--jobs", "1"]
+    return run_quietly(explore.main, argv + count_flags(**counts) + list(names), out)
 
 
 def read_region(path, layer):
@@ -80,6 +95,12 @@ def region():
 
 
 @pytest.fixture(scope="session")
+def explored(tmp_path_factory):
+    """tc_inv searched from its least width, as make explore does, with the tests' counts."""
+    return run_exploration(tmp_path_factory.mktemp("explored"), ["tc_inv"])
+
+
+@pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """The small test cells, built once for the whole session."""
-    return run_build(tmp_path_factory.mktemp("session_build"), SESSION_CELLS)
+    """The small test cells, built once for the whole session, two cells at a time."""
+    return run_build(tmp_path_factory.mktemp("session_build"), SESSION_CELLS, jobs=2)

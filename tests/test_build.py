@@ -73,6 +73,53 @@ def test_device_wider_than_widest_finger_is_rejected():
         check_cell(cell, dataclasses.replace(recipe, widest_finger=1.11))
 
 
+# recipe widths
+
+RECIPE = 'cell = "tc_inv"\ninputs = ["A"]\noutputs = ["Y"]\n'
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("max_sites = 4\nsites = 0", "sites must be a whole number of sites, at least 1, not 0"),
+    ("max_sites = 4\nsites = -2", "sites must be a whole number of sites, at least 1, not -2"),
+    ("max_sites = 4\nsites = 4.5", "sites must be a whole number of sites, at least 1, not 4.5"),
+    ('max_sites = 4\nsites = "4"', "sites must be a whole number of sites, at least 1, not '4'"),
+    ("max_sites = 4\nsites = true", "sites must be a whole number of sites, at least 1, not True"),
+    ("max_sites = 4\nsites = 5", "sites = 5 is wider than max_sites = 4"),
+    ("max_sites = 0", "max_sites must be a whole number of sites, at least 1, not 0"),
+])
+def test_garbled_width_is_named(tmp_path, lines, message):
+    path = tmp_path / "tc_inv.toml"
+    path.write_text(RECIPE + lines + "\n")
+    with pytest.raises(SchematicError, match=message):
+        read_recipe(path)
+
+
+@pytest.mark.parametrize("lines, sites", [("max_sites = 4\nsites = 4", 4), ("max_sites = 4\nsites = 1", 1),
+                                          ("max_sites = 4", 0)])
+def test_width_just_inside_its_limits_is_read(tmp_path, lines, sites):
+    path = tmp_path / "tc_inv.toml"
+    path.write_text(RECIPE + lines + "\n")
+    assert read_recipe(path).sites == sites
+
+
+def test_recipe_width_that_does_not_route(builder, tmp_path):
+    # tc_inv has no placement at three sites, so a recipe that asks for them is out of date
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "tc_inv.spice").write_text((CASES / "tc_inv.spice").read_text())
+    (cells / "tc_inv.toml").write_text((CASES / "tc_inv.toml").read_text().replace("\nsites = 4\n", "\nsites = 3\n"))
+    result = builder(tmp_path / "out", ["tc_inv"], cells_dir=cells)
+    status = build.read_status(tmp_path / "out" / "gds" / "tc_inv.status")
+
+    assert result.code == 0
+    assert status["status"] == "INFEASIBLE"
+    assert status["sites"] == 3
+    assert [width["sites"] for width in status["width"]] == [3]
+    assert "the recipe's width of 3 sites did not route within its count" in status["note"]
+    assert "recipe is out of date" in status["note"]
+    assert not any(path.exists() for path in views(tmp_path / "out", "tc_inv"))
+
+
 # cells that do not solve
 
 def test_cell_too_wide_for_its_recipe(built):
@@ -86,11 +133,13 @@ def test_cell_too_wide_for_its_recipe(built):
 
 
 def test_unsolved_cell_gets_status_and_no_views(builder, tmp_path):
-    result = builder(tmp_path, ["tc_inv", "tc_fill"], cell_limit=1e-6)
+    result = builder(tmp_path, ["tc_inv", "tc_fill"], width_limit=1e-6)
     status = build.read_status(tmp_path / "gds" / "tc_inv.status")
 
     assert result.code == 0
     assert status["status"] == "UNKNOWN"
+    assert [width["note"] for width in status["width"]] == ["the width's count ran out"]
+    assert "recipe is out of date" in status["note"]
     assert "tc_inv (UNKNOWN)" in result.stdout
     assert not any(path.exists() for path in views(tmp_path, "tc_inv"))
 
@@ -105,8 +154,8 @@ def test_unsolved_cell_gets_status_and_no_views(builder, tmp_path):
 def test_garbled_status_fails_build(monkeypatch, builder, tmp_path, damage):
     real_build_cell = build.build_cell
 
-    def damaged(name, cells_dir, out, counts):
-        result = real_build_cell(name, cells_dir, out, counts)
+    def damaged(name, cells_dir, out, counts, explore=False):
+        result = real_build_cell(name, cells_dir, out, counts, explore)
         status = out / "gds" / f"{name}.status"
         if damage == "garble":
             status.write_text('cell = "tc_fill"\nstatus = OPTIMAL\n')
@@ -126,7 +175,7 @@ def test_garbled_status_fails_build(monkeypatch, builder, tmp_path, damage):
         assert "tc_fill.status" in result.stderr
 
 
-RECORD = 'builds = 3\nsolves = 4\nplacements = 1\nleast_width_proved = true\n'
+RECORD = 'searched = "recipe width"\nbuilds = 3\nsolves = 4\nplacements = 1\nleast_width_proved = true\n'
 GOOD_STATUS = 'cell = "tc_inv"\nstatus = "FEASIBLE"\nsites = 4\n' + RECORD
 
 
@@ -137,6 +186,7 @@ GOOD_STATUS = 'cell = "tc_inv"\nstatus = "FEASIBLE"\nsites = 4\n' + RECORD
     ('cell = "tc_inv"\nstatus = "DONE"\nsites = 4\n' + RECORD, "unknown status 'DONE'"),
     (GOOD_STATUS.replace("builds = 3\n", ""), "status has no builds"),
     (GOOD_STATUS.replace("placements = 1\n", ""), "status has no placements"),
+    (GOOD_STATUS.replace('searched = "recipe width"\n', ""), "status has no searched"),
 ])
 def test_read_status_rejects_damage(tmp_path, text, message):
     path = tmp_path / "tc_inv.status"
@@ -154,5 +204,5 @@ def test_read_status(tmp_path):
         build.read_status(path)
 
     path.write_text(GOOD_STATUS)
-    assert build.read_status(path) == {"cell": "tc_inv", "status": "FEASIBLE", "sites": 4, "builds": 3, "solves": 4,
-                                       "placements": 1, "least_width_proved": True}
+    assert build.read_status(path) == {"cell": "tc_inv", "status": "FEASIBLE", "sites": 4, "searched": "recipe width",
+                                       "builds": 3, "solves": 4, "placements": 1, "least_width_proved": True}

@@ -84,7 +84,8 @@ def stage(folder, names):
         shutil.copy(CASES / f"{name}.lef", out / "lef")
         shutil.copy(netlist, out / "extracted")
         (out / "gds" / f"{name}.status").write_text(f'cell = "{name}"\nstatus = "FEASIBLE"\nsites = 4\nbuilds = 3\n'
-                                                    'solves = 4\nplacements = 1\nleast_width_proved = true\n')
+                                                    'searched = "recipe width"\nsolves = 4\nplacements = 1\n'
+                                                    'least_width_proved = true\n')
     return cells, out
 
 

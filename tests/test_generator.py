@@ -145,15 +145,17 @@ def test_access_check_fails_on_bad_input(tmp_path):
 
 # repeatability
 
-def test_two_builds_equal(built, builder, tmp_path):
-    again = builder(tmp_path, ["tc_inv"])
+def test_views_equal_one_cell_and_several_at_once(built, builder, tmp_path):
+    # the session built its cells two at a time; here they are built one at a time
+    again = builder(tmp_path, ["tc_inv", "tc_stack"], jobs=1)
     assert again.code == 0
 
-    first = (built.out / "gds" / "tc_inv.gds").read_bytes()
-    second = (again.out / "gds" / "tc_inv.gds").read_bytes()
-    assert len(first) > 0
-    assert first == second
-    assert (built.out / "lef" / "tc_inv.lef").read_text() == (again.out / "lef" / "tc_inv.lef").read_text()
+    for name in ("tc_inv", "tc_stack"):
+        first = (built.out / "gds" / f"{name}.gds").read_bytes()
+        second = (again.out / "gds" / f"{name}.gds").read_bytes()
+        assert len(first) > 0
+        assert first == second, name
+        assert (built.out / "lef" / f"{name}.lef").read_text() == (again.out / "lef" / f"{name}.lef").read_text()
     assert (built.out / "lef" / "rh_site.lef").read_text() == (again.out / "lef" / "rh_site.lef").read_text()
 
 

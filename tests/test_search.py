@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from ortools.sat.python import cp_model
 
-from rhcells import build
+from rhcells import build, search
 from rhcells.place import Placement, PlaceModel
 from rhcells.route import RouteModel
 from rhcells.schematic import read_recipe, read_schematic
@@ -45,15 +45,19 @@ def break_whole():
     return RouteModel(cell, recipe, 6)
 
 
+def whole_status(whole, assumptions):
+    """A whole-cell solve with Metal2 from the start, as the search runs its proofs."""
+    return whole.solve((10.0, 0.01), 2, 1, assumptions, plain_first=False)[0]
+
+
 def test_moved_break_routes_where_the_first_does_not(break_whole):
     # the right inverter one column further right leaves a column too crowded to route
     first, moved = break_placement(24), break_placement(23)
-    assert break_whole.solve((10.0, 0.01), 2, 1, break_whole.assumptions(first))[0] == "INFEASIBLE"
-    assert break_whole.solve((10.0, 0.01), 2, 1, break_whole.assumptions(moved))[0] in SOLVED
+    assert whole_status(break_whole, break_whole.assumptions(first)) == "INFEASIBLE"
+    assert whole_status(break_whole, break_whole.assumptions(moved)) in SOLVED
 
     # and so no cut on the flips and shares alone may follow from the first
-    relaxed = break_whole.solve((10.0, 0.01), 2, 1, break_whole.assumptions(first, columns=False))[0]
-    assert relaxed != "INFEASIBLE"
+    assert whole_status(break_whole, break_whole.assumptions(first, columns=False)) != "INFEASIBLE"
 
 
 @pytest.mark.parametrize("cut, kept", [(24, 23), (23, 24)])
@@ -84,7 +88,8 @@ def status_of(result, name):
 
 
 def test_undecided_width_goes_on(builder, tmp_path):
-    result = builder(tmp_path, ["tc_break"], placements=1, explore=0, whole_limit=1.0)
+    # tc_break's recipe gives no width, so the build searches from the least one
+    result = builder(tmp_path, ["tc_break"], placements=1, alternatives=0, whole_limit=0.1, place_improve_limit=0.2)
     status = status_of(result, "tc_break")
     widths = {width["sites"]: width for width in status["width"]}
 
@@ -97,7 +102,7 @@ def test_undecided_width_goes_on(builder, tmp_path):
 
 
 def test_undecided_routing_is_cut(builder, tmp_path):
-    result = builder(tmp_path, ["tc_inv"], route_limit=1e-4, whole_limit=1e-4, placements=2)
+    result = builder(tmp_path, ["tc_inv"], explore=True, route_limit=1e-4, whole_limit=1e-4, placements=2)
     status = status_of(result, "tc_inv")
 
     assert status["status"] == "UNKNOWN"
@@ -120,6 +125,37 @@ def test_placement_count_runs_out(builder, tmp_path, placements, expected):
     assert len(status["placement"]) == placements
     if expected == "UNKNOWN":
         assert "more are left" in status["width"][0]["note"]
+
+
+# widths from the recipe, each on its own count
+
+def test_recipe_width_is_the_only_width_searched(built):
+    status = build.read_status(built.out / "gds" / "tc_inv.status")
+
+    assert status["status"] in SOLVED
+    assert status["searched"] == "recipe width"
+    assert [width["sites"] for width in status["width"]] == [4]
+    assert status["least_width_proved"] is False
+    assert status["note"] == "narrower widths were not searched in this build"
+    assert status["restrictions"] == []
+
+
+@pytest.mark.parametrize("devices, count", [(2, 40.0), (10, 120.0), (34, 360.0)])
+def test_width_count_follows_the_device_count(devices, count):
+    assert search.width_count(devices) == count
+
+
+def test_each_width_has_the_formula_count(explored):
+    status = status_of(explored, "tc_inv")
+
+    assert status["searched"] == "from the least width"
+    assert [width["sites"] for width in status["width"]] == [3, 4]
+    assert status["least_width_proved"] is True
+    for width in status["width"]:
+        assert width["count"] == search.width_count(2)
+        assert 0 < width["charged"] <= width["count"]
+    assert status["charged"] == pytest.approx(sum(width["charged"] for width in status["width"]), abs=1e-3)
+    assert [attempt["index"] for attempt in status["placement"] if attempt["sites"] == 4][0] == 1
 
 
 # the status of every cell

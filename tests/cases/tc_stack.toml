@@ -3,6 +3,8 @@ inputs = ["A"]
 outputs = ["Y"]
 widest_finger = 1.12
 max_sites = 5
+# the least width, where the search with the tests' counts starts
+sites = 4
 
 [[pair]]
 devices = ["XMN1", "XMN2"]

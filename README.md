@@ -18,12 +18,15 @@ Both commands do all of their own set-up on a fresh machine, from the project's 
 
 | command | what it does |
 |---|---|
-| `make` | creates a virtual environment under build/venv with the pinned packages of requirements.txt, builds every cell from cells/ into build/gds and build/lef, extracts them with `signoff extract` and characterises them into build/lib and build/verilog |
-| `make check` | runs the unit tests, builds and characterises every cell from source, writes the flow platform to build/platform, places and routes the central block under build/blocks/central and runs `signoff run signoff/central.toml` |
+| `make` | creates a virtual environment under build/venv with the pinned packages of requirements.txt, builds every cell from cells/ at its recipe width into build/gds and build/lef, extracts them with `signoff extract` and characterises them into build/lib and build/verilog |
+| `make check` | runs the unit tests, builds and characterises every cell from source, checks that each cell built at its recipe width repeats the exploration in cells/widths.toml, writes the flow platform to build/platform, places and routes the central block under build/blocks/central and runs `signoff run signoff/central.toml` |
 
 `make views` copies the built LEF, Liberty and Verilog into views/, where they are committed. `make
 blocks` writes the platform and places and routes the central block (doc/blocks.rst). `make
-redraw` draws the cells again from their saved solutions without solving.
+redraw` draws the cells again from their saved solutions without solving. `make explore` searches
+every cell from its least width under build/explore and writes cells/widths.toml, from which the
+recipes take their widths (doc/generator.rst). It is run again after any change to the generator.
+The build runs as many cells at once as there are cores.
 
 ## Tools the project needs
 
@@ -42,8 +45,8 @@ redraw` draws the cells again from their saved solutions without solving.
 
 | folder | content |
 |---|---|
-| rhcells/ | the Python package: rules, template, schematic reader, placement and routing models (place.py, route.py) and the width search (search.py), drawing, LEF writer, build, rhcells/characterise (ngspice decks, Liberty and Verilog writers), the platform writer (platform.py) and the block runner (block.py) |
-| cells/ | hand-written schematics (CELL.spice) and recipes (CELL.toml) |
+| rhcells/ | the Python package: rules, template, schematic reader, placement and routing models (place.py, route.py), the width search (search.py) and the exploration (explore.py), drawing, LEF writer, build, rhcells/characterise (ngspice decks, Liberty and Verilog writers), the platform writer (platform.py) and the block runner (block.py) |
+| cells/ | hand-written schematics (CELL.spice) and recipes (CELL.toml), and widths.toml, written by `make explore` |
 | views/ | committed LEF abstracts (views/lef), Liberty (views/lib) and Verilog (views/verilog), all generated |
 | platform/ | the flow platform's sources (config.mk, tracks, power grid, RC), copied to build/platform with our views |
 | blocks/central | the central block: netlist and its generator, SDC and flow configuration |
