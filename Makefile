@@ -50,9 +50,9 @@ platform: characterise
 blocks: platform
 	@start=$$(date +%s); $(PY) -m rhcells.block blocks/central; status=$$?; echo "stage blocks: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# each stage prints its own time for the CI log
+# each stage prints its own time for the CI log; two test processes, as on the smallest CI machine
 test: venv
-	@start=$$(date +%s); $(PY) -m pytest -q tests; status=$$?; echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(PY) -m pytest -q -n 2 tests; status=$$?; echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff:
 	@start=$$(date +%s); signoff run signoff/central.toml; status=$$?; echo "stage sign-off: $$(( $$(date +%s) - start )) s"; exit $$status

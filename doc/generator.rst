@@ -239,110 +239,138 @@ site to it.
 Results
 -------
 
-The figures below come from one run of ``python -m rhcells.build --jobs 1`` for each group of cells,
-restricted to two cores with ``taskset``, on the 8-core development machine with the models and counts
-of commit f044294, which added the pin access rule. The three test cases (tests/cases/tc_nand3,
-tc_aoi22_inv and tc_logic34) were written for this table and are not library cells. CPU is the
-process time of the cell's build, and model sizes are the largest built for the cell. A gap of 100 %
-means that the routing kept was the first one found, with Metal2, because its improvement ended
-without a bound. CPU times compare only within the table. The placement model of tc_logic34 did not
-change with the pin access rule, and it took 400 s here against 681 s in the run of the last
-release. In ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commit f044294 the generation
-stage took 838 s, with 653 s of CPU for rh_tinv_rsr_1, 208 s for rh_buf_1, 43 s for rh_inv_rsr_1
-and 5 s for rh_inv_stack_1.
+The exploration below is one run of ``make explore`` with the models and counts of commit 156245e,
+restricted to six cores with ``taskset -c 2-7`` on the 8-core development machine, so that up to six
+cells were built at once. CPU is the process time of the cell's build, units are the deterministic
+time charged over every width, and placements count every placement tried, those that looked for a
+routing without Metal2 included.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - devices
-     - width
-     - least proved
+     - least width routed
+     - narrower widths
+     - restrictions
      - placements tried
+     - units charged
+     - CPU
+   * - rh_inv_stack_1
+     - 4
+     - 4 sites
+     - none (4 sites is the least that the diffusion rows allow)
+     - none
+     - 1
+     - 3.1
+     - 11 s
+   * - rh_inv_rsr_1
+     - 4
+     - 5 sites
+     - 4 infeasible
+     - none
+     - 6
+     - 20.1
+     - 66 s
+   * - rh_buf_1
+     - 8
+     - 8 sites
+     - 5 and 6 infeasible, 7 undecided (four placements tried, more left)
+     - none
+     - 8
+     - 74.7
+     - 303 s
+   * - rh_tinv_rsr_1
+     - 10
+     - 12 sites
+     - 6 to 8 infeasible, 9 to 11 undecided (four placements tried at each, more left)
+     - none
+     - 16
+     - 309.9
+     - 1,002 s
+
+Only the two inverters are proved least. At 9 to 11 sites the tristate inverter tried four placements
+each, of which nine were proved unroutable and three ended undecided, and every width stopped at its
+bound of four placements with 38 to 42 of its 120 units left. The GDS of every gated cell is byte for
+byte the one that a build of commit 2a3a096, with one count of 300 units for the whole cell, drew on
+the same machine, so the committed LEF did not change.
+
+The build at the recipe widths is what CI runs. Two runs of ``python -m rhcells.build`` at commit
+156245e built the library at its recipe widths, one with two cells at a time under ``taskset -c 0,1``
+and one with one cell at a time under ``taskset -c 2-7``. They gave byte-equal GDS and LEF, the LEF
+equal to the committed views, and ``python -m rhcells.explore --check`` found both equal to the
+exploration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - placements tried
+     - units charged
+     - CPU, two cells at a time on 2 cores
+     - CPU, one cell at a time
+   * - rh_inv_stack_1
+     - 4 sites
+     - 1
+     - 3.1
+     - 10.8 s
+     - 11.9 s
+   * - rh_inv_rsr_1
+     - 5 sites
+     - 2
+     - 8.7
+     - 27.9 s
+     - 30.6 s
+   * - rh_buf_1
+     - 8 sites
+     - 2
+     - 16.1
+     - 70.8 s
+     - 59.9 s
+   * - rh_tinv_rsr_1
+     - 12 sites
+     - 4
+     - 63.9
+     - 183.0 s
+     - 186.9 s
+
+CIRUN
+
+The largest models built for each cell were these, with the gap of the routing kept. A gap of 100 %
+means that the routing kept was the first one found, with Metal2, because its improvement ended
+without a bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
      - placement model (variables / constraints)
      - window model
      - whole-cell model
      - gap
-     - CPU on 2 cores
    * - rh_inv_stack_1
-     - 4
-     - 4 sites
-     - yes
-     - 1
      - 1,008 / 3,583
      - 5,810 / 19,218
      - not built
      - 26 %
-     - 8 s
    * - rh_inv_rsr_1
-     - 4
-     - 5 sites
-     - yes, 4 sites by four cuts on flips and shares
-     - 6
      - 1,185 / 4,842
      - 5,493 / 18,419
      - 10,000 / 34,714
      - 19 %
-     - 59 s
    * - rh_buf_1
-     - 8
-     - 8 sites
-     - no, 7 sites undecided
-     - 8
      - 3,807 / 16,886
      - 12,988 / 43,194
      - 22,486 / 82,684
      - 34 %
-     - 218 s
    * - rh_tinv_rsr_1
-     - 10
-     - 12 sites
-     - no, 9 to 11 sites undecided
-     - 16
      - 8,326 / 35,775
-     - 26,677 / 96,305
+     - 25,451 / 94,463
      - 58,293 / 223,604
      - 100 %
-     - 759 s
-   * - tc_nand3
-     - 6
-     - 7 sites
-     - no, 6 sites undecided
-     - 8
-     - 3,272 / 12,779
-     - 11,701 / 41,348
-     - 24,581 / 92,462
-     - 100 %
-     - 119 s
-   * - tc_aoi22_inv
-     - 10
-     - not solved
-     - no, 8 to 10 sites undecided, count out at 11
-     - 14
-     - 8,600 / 35,555
-     - 27,717 / 100,316
-     - 58,732 / 233,956
-     - none
-     - 715 s
-   * - tc_logic34
-     - 34
-     - not solved
-     - no placement found at 14 to 31 sites, count out at 32
-     - 0
-     - 73,312 / 326,383
-     - not built
-     - not built
-     - none
-     - 400 s
 
-The targets were each inverter under 60 CPU s, rh_tinv_rsr_1 solved within its counts, and the
-34-device case solved in under 5 CPU minutes, all on 2 cores. Both inverters are under 60 s on this
-machine, rh_inv_rsr_1 only just. rh_tinv_rsr_1 is solved, but only just: its last solve ended 4.9
-units past the cell's count of 300, which the ledger allows because a solve is started while some
-count is left. Its routing uses Metal2. The 34-device case is missed outright, and so is the
-10-device tc_aoi22_inv. The buffer is two RSR inverters, and before the pin access rule it solved at
-7 sites with one Metal2 wire over one of its input's access points. With the rule, the whole-cell
-proofs at 7 sites ran out of their count, and it is drawn at 8 sites without Metal2.
+TESTCASES
 
 Three things cost the most. First, at the least widths most placements are unroutable, and each one
 takes a window solve, a whole-cell proof and a proof for every column, about 90 s of CPU for the tinv

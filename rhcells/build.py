@@ -211,10 +211,10 @@ def run(args):
             print(f"{name}: drawn again from its solution")
         return 0
 
-    # the largest cells start first, so that they do not finish last alone
     counts = search.Counts(place=args.place_limit, route=args.route_limit, whole=args.whole_limit,
                            width=args.width_limit, placements=args.placements, improve=args.improve_limit,
                            alternatives=args.alternatives, place_improve=args.place_improve_limit)
+    # the largest cells start first, so that they do not finish last alone
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {name: pool.submit(build_cell, name, args.cells_dir, out, counts, args.explore)
                    for name in sorted(names, key=lambda name: -sizes[name])}
