@@ -101,18 +101,18 @@ row of the pending list that stands for it.
    * - One count for the whole search leaves the last widths no count. The 34-device test case spent about 17 units a width and all 300 by 31 sites, so at 28 sites the flip-flop could not afford one unroutable placement, and a build at the recipe width would start with more count than the search had there and could end elsewhere.
      - high
      - Each width has its own count, 20 units and 10 more per device, the same in the exploration and the build. A recipe states its width, the build solves at that width only, and ``make explore`` searches from the least width and writes cells/widths.toml, from which the recipes take their widths. Stage order is a recipe setting that comes with the placement work.
-     - ``make widths``, run by ``make check`` in CI, compares every library cell built at its recipe width, rh_tinv_rsr_1 among them, with the record and GDS of the exploration at that width in cells/widths.toml (RUN15). ``tests/test_explore.py::test_build_at_recipe_width_repeats_the_exploration`` does the same for tc_inv, and the other tests there plant a changed GDS, a changed record, a stale recipe width and a garbled table. The flip-flop's exploration run comes with the flip-flop (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
+     - ``make widths``, run by ``make check`` in CI, compares every library cell built at its recipe width, rh_tinv_rsr_1 among them, with the record and GDS of the exploration at that width in cells/widths.toml. It passed in ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commits 156245e and 65a08ed. ``tests/test_explore.py::test_build_at_recipe_width_repeats_the_exploration`` does the same for tc_inv, and the other tests there plant a changed GDS, a changed record, a stale recipe width and a garbled table. The flip-flop's exploration run comes with the flip-flop (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
    * - Two budget lines were already broken by measured figures. At f044294 the install and unit tests took 238 s against a 3-minute line, and generation kept 1.08 cores busy (909 s of cell CPU in 838 s), so five cells of 32 to 50 devices at 5 CPU minutes each would take the 2-core total past 60 minutes.
      - medium
      - The build runs as many cells at once as there are cores, each with its own two CP-SAT workers, the largest first. Cells are built at their recipe widths, and the unit tests solve their generator cases at fixed widths or with smaller counts, keeping every assertion. The lines are 5 CPU minutes for install and tests and 40 for generation.
-     - ``tests/test_generator.py::test_views_equal_one_cell_and_several_at_once`` compares the GDS and LEF of two test cells built one at a time and two at once. RUN16
+     - ``tests/test_generator.py::test_views_equal_one_cell_and_several_at_once`` compares the GDS and LEF of two test cells built one at a time and two at once. Two builds of the library at commit 156245e, two cells at a time on 2 cores and one at a time, gave byte-equal GDS and LEF. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty HOME at commit 65a08ed took 760 s: install 33 s and unit tests 196 s (229 s against 5 minutes), generation 191 s (against 20 minutes, with 206 s of CPU for rh_tinv_rsr_1), extraction 5 s, characterisation 137 s, the block 121 s and sign-off 75 s.
    * - CI never runs the staging configuration. The flip-flop is in neither signoff/central.toml nor a library configuration until its Liberty exists, so a flip-flop drawn with an LVS short would leave CI green.
      - medium
      - ``make check`` runs signoff on every configuration, central first, then flipflop while it exists, then library, and fails when any run fails.
      - Comes with the flip-flop, which is not drawn yet. The flip-flop's fault patch must fail lvs under signoff/flipflop.toml in CI's faults check. Pending rows ``unbuilt:cell:rh_dff_rsrld_1`` and ``unbuilt:configuration:library``.
    * - A cut from the proof's core comes back whole unless the proof runs on one worker without objective. Under the objective or on two workers, rh_tinv_rsr_1 at 9 sites returned all 100 assumptions as its core, so the cut was exactly the old one.
      - medium
-     - Dropped with the row it reviewed. On a plain 6-device gate at 6 sites the one-worker proof gave cores of 13 of 36 assumptions, and each held every device's gate column, so no cut on such a core reaches the next shifted placement. The plan took cuts from the core out.
+     - Dropped together with the plan row that it was about. On a plain 6-device gate at 6 sites the one-worker proof gave cores of 13 of 36 assumptions, and each held every device's gate column, so no cut on such a core reaches the next shifted placement. The plan took cuts from the core out.
      - No test is owed, because the row is not in the plan. The run is the measurement stated with the finding, made on the models of commit 2a3a096, which this project has not run again.
    * - The first rows that replaced the core cut assumed what the routing model does not hold. The whole-cell model takes placement constraints only through assumptions, so it accepted placements that break the row order, pitch and pair distance, and a supply strip may reach its rail by a jog while a signal passes over it on Metal2.
      - high

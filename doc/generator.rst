@@ -144,9 +144,9 @@ each placement is fixed on it by assumptions, so it costs a solve and not a buil
 The search
 ----------
 
-The build solves at the recipe's width only. Without a width in the recipe, or in the exploration, the
-search tries widths from a lower bound (the longer diffusion row at the plain pitch) up to the
-recipe's ``max_sites``. At each width:
+The build solves at the recipe's width only. The exploration, and a build of a recipe that gives no
+width, try widths from a lower bound (the longer diffusion row at the plain pitch) up to the recipe's
+``max_sites``. The steps at each width are the same in both:
 
 #. One worker looks for a placement, and two then shorten its span from it as a hint. INFEASIBLE
    ends the width. A width whose placement model finds nothing within its count is undecided, and the
@@ -204,9 +204,10 @@ and placements and the units charged, and one table for every width and every pl
 the model sizes (variables and constraints), status, objective and time of each model. Each width's
 table also holds its own builds, solves, placements, units charged and count. A build at the recipe's
 width says that narrower widths were not searched in it, and one whose width did not route says that
-the recipe is out of date. A cell whose widths are all infeasible, or whose counts run out with no routing,
-gets that status and no views, and the build goes on with the other cells and lists it at the end.
-A missing or unreadable status file fails the build. There is no fallback to a non-exact method.
+the recipe is out of date. A cell whose widths are all infeasible, or whose counts run out with no
+routing, gets that status and no views, and the build goes on with the other cells and lists it at
+the end. A missing or unreadable status file fails the build. There is no fallback to a non-exact
+method.
 
 Recipe widths and the exploration
 ---------------------------------
@@ -239,7 +240,7 @@ site to it.
 Results
 -------
 
-The exploration below is one run of ``make explore`` with the models and counts of commit 156245e,
+The exploration below is one run of ``make explore`` with the models and counts that commit 156245e holds,
 restricted to six cores with ``taskset -c 2-7`` on the 8-core development machine, so that up to six
 cells were built at once. CPU is the process time of the cell's build, units are the deterministic
 time charged over every width, and placements count every placement tried, those that looked for a
@@ -335,7 +336,12 @@ exploration.
      - 183.0 s
      - 186.9 s
 
-CIRUN
+In ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty HOME at commit 65a08ed, the
+generation stage took 191 s against its line of 20 minutes, with 205.7 s of CPU for rh_tinv_rsr_1,
+68.3 s for rh_buf_1, 28.9 s for rh_inv_rsr_1 and 9.2 s for rh_inv_stack_1, and ``make widths`` found
+every cell equal to its exploration. The same stage took 165 s in the run at 156245e. The measurement
+that led to recipe widths, at commit 2a3a096 with the other six cores busy, had given 1,433 s, most of
+it for the tristate inverter's proofs at narrower widths.
 
 The largest models built for each cell were these, with the gap of the routing kept. A gap of 100 %
 means that the routing kept was the first one found, with Metal2, because its improvement ended
@@ -370,7 +376,48 @@ without a bound.
      - 58,293 / 223,604
      - 100 %
 
-TESTCASES
+The three test cases (tests/cases/tc_nand3, tc_aoi22_inv and tc_logic34) were written for the
+generator and are not library cells. They were explored with the same code and counts in one run of
+``python -m rhcells.explore --cells-dir tests/cases`` under ``taskset -c 2-7``, three cells at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - devices
+     - least width routed
+     - narrower widths
+     - placements tried
+     - largest placement / window / whole-cell model (constraints)
+     - CPU
+   * - tc_nand3
+     - 6
+     - 7 sites
+     - 4 and 5 infeasible, 6 undecided (four placements proved unroutable, more left)
+     - 8
+     - 12,779 / 41,348 / 92,462
+     - 197 s
+   * - tc_aoi22_inv
+     - 10
+     - none up to 16 sites
+     - 6 and 7 infeasible, 8 to 16 each undecided after four placements
+     - 36
+     - 53,915 / 157,292 / 356,401
+     - 2,658 s
+   * - tc_logic34
+     - 34
+     - none up to 48 sites
+     - 14 to 48 each undecided, with no placement found within the placement count
+     - 0
+     - 494,575 / not built / not built
+     - 1,140 s
+
+With a count for each width, tc_aoi22_inv now reaches every width up to its ``max_sites``, where the
+single count of the last release ran out at 11 sites, but no width routes within four placements. Each
+of its widths spent 84 to 103 of its 120 units, so the four-placement bound ended them, not the
+units. tc_logic34 still finds no placement at any width. Both are the subject of the placement work
+that follows (the plan, Generator, Past ten devices).
+
 
 Three things cost the most. First, at the least widths most placements are unroutable, and each one
 takes a window solve, a whole-cell proof and a proof for every column, about 90 s of CPU for the tinv
