@@ -15,7 +15,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 # Deterministic counts for the test builds. They are far below the library's
-# defaults and only big enough for the small test cells.
+# defaults and only big enough for the small test cells; each width keeps the
+# library's count formula.
 COUNTS = {"place-limit": 5.0, "route-limit": 5.0, "whole-limit": 5.0, "improve-limit": 0.1, "placements": 4}
 
 SESSION_CELLS = ["tc_inv", "tc_stack", "tc_narrow", "tc_one_contact", "tc_tight", "tc_fill"]
