@@ -1,6 +1,5 @@
 """The exploration: every cell searched from its least width, and the table of widths that the recipes take."""
 
-import argparse
 import hashlib
 import json
 import sys
