@@ -85,14 +85,19 @@ def write_status(path, cell_name, solution, record, seconds):
     temporary.replace(path)
 
 
-def read_status(path):
+def read_toml(path, what, error_type):
+    """The tables of a TOML file that the build wrote, or error_type naming what is missing or garbled."""
     path = Path(path)
     if not path.exists():
-        raise BuildError(f"{path}: no status file")
+        raise error_type(f"{path}: no {what}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BuildError(f"{path}: unreadable status ({error})") from None
+        raise error_type(f"{path}: unreadable {what} ({error})") from None
+
+
+def read_status(path):
+    data = read_toml(path, "status file", BuildError)
     for key in ("cell", "status", "sites", "searched", "builds", "solves", "placements", "least_width_proved"):
         if key not in data:
             raise BuildError(f"{path}: status has no {key}")

@@ -3,7 +3,6 @@
 import hashlib
 import json
 import sys
-import tomllib
 from pathlib import Path
 
 from . import build
@@ -65,13 +64,7 @@ def write_table(path, rows):
 
 
 def read_table(path):
-    path = Path(path)
-    if not path.exists():
-        raise ExploreError(f"{path}: no table of explored widths")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ExploreError(f"{path}: unreadable ({error})") from None
+    data = build.read_toml(path, "table of explored widths", ExploreError)
     for name, row in data.items():
         if not isinstance(row, dict):
             raise ExploreError(f"{path}: {name} is not a table")
