@@ -101,7 +101,7 @@ row of the pending list that stands for it.
    * - One count for the whole search leaves the last widths no count. The 34-device test case spent about 17 units a width and all 300 by 31 sites, so at 28 sites the flip-flop could not afford one unroutable placement, and a build at the recipe width would start with more count than the search had there and could end elsewhere.
      - high
      - Each width has its own count, 20 units and 10 more per device, the same in the exploration and the build. A recipe states its width, the build solves at that width only, and ``make explore`` searches from the least width and writes cells/widths.toml, from which the recipes take their widths. Stage order is a recipe setting that comes with the placement work.
-     - ``make widths``, run by ``make check`` in CI, compares every library cell built at its recipe width, rh_tinv_rsr_1 among them, with the record and GDS of the exploration at that width in cells/widths.toml. It passed in ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commits 156245e and 65a08ed. ``tests/test_explore.py::test_build_at_recipe_width_repeats_the_exploration`` does the same for tc_inv, and the other tests there plant a changed GDS, a changed record, a stale recipe width and a garbled table. The flip-flop's exploration run comes with the flip-flop (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
+     - ``make widths``, run by ``make check`` in CI, compares every library cell built at its recipe width, rh_tinv_rsr_1 among them, with the decisions in the record and the GDS of the exploration at that width in cells/widths.toml. It passed in ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commits 156245e and 65a08ed. CI's run at ac22f65 failed because the digest then held CP-SAT's solver times, which vary in their last digits. They are now left out, and ``tests/test_explore.py::test_digest_leaves_out_the_solver_times`` and ``::test_digest_holds_every_decision`` cover that. ``tests/test_explore.py::test_build_at_recipe_width_repeats_the_exploration`` does the same for tc_inv, and the other tests there plant a changed GDS, a changed record, a stale recipe width and a garbled table. The flip-flop's exploration run comes with the flip-flop (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
    * - Two budget lines were already broken by measured figures. At f044294 the install and unit tests took 238 s against a 3-minute line, and generation kept 1.08 cores busy (909 s of cell CPU in 838 s), so five cells of 32 to 50 devices at 5 CPU minutes each would take the 2-core total past 60 minutes.
      - medium
      - The build runs as many cells at once as there are cores, each with its own two CP-SAT workers, the largest first. Cells are built at their recipe widths, and the unit tests solve their generator cases at fixed widths or with smaller counts, keeping every assertion. The lines are 5 CPU minutes for install and tests and 40 for generation.

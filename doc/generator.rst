@@ -215,10 +215,20 @@ Recipe widths and the exploration
 ``make explore`` builds every cell under build/explore with the recipe's width ignored, so that each
 is searched from its least width up, and writes cells/widths.toml. For each cell the table gives the
 least width routed, whether every narrower width was proved infeasible, the statuses of the narrower
-widths, the restrictions needed, and two SHA-256 digests: one of the width's record and its placements
-in the status, and one of the GDS. The recipes take their ``sites`` from it. Because each width runs
-on its own count with fixed seeds and workers, the build at the recipe's width repeats exactly what
-the exploration did there. ``make widths`` (part of ``make check``) checks that for every library cell:
+widths, the restrictions needed, and two SHA-256 digests: one of the decisions in the width's record
+and its placements in the status, and one of the GDS. The recipes take their ``sites`` from it. Because
+each width runs on its own count with fixed seeds and workers, the build at the recipe's width repeats
+exactly what the exploration did there.
+
+The record's digest holds every status, objective, bound, model size, result and the numbers of
+builds, solves and placements, but not the solver times (``charged`` and the ``*_time`` keys). CP-SAT's
+reported deterministic time is not reproducible to its last digits: a two-worker interleaved solve that
+ends by a proof also counts the other worker's unfinished task. CI's run at commit ac22f65 failed on
+this. Three builds of rh_inv_stack_1 then charged 3.103, 3.102 and 3.099 units, and six runs of its
+placement solve read 0.03932 five times and 0.03893 once, with the same placement and GDS every time.
+A time can change a decision only when a solve's limit is cut to what is left of the width's count. In
+the exploration run, every routed width ended with more than 50 units left, and the largest single
+limit is 10. ``make widths`` (part of ``make check``) checks that for every library cell:
 the recipe's width must be the one in the table, the build must have solved at it, and both digests
 must match. After any change to the models, the counts or a cell, ``make explore`` is run again and
 the table and recipes are committed with the change.

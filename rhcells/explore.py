@@ -17,13 +17,25 @@ class ExploreError(RuntimeError):
     pass
 
 
+# CP-SAT's reported deterministic time is not reproducible to the last digit: a two-worker
+# interleaved solve that ends by a proof also counts the other worker's unfinished task, so the
+# same solve of rh_inv_stack_1's placement read 0.03932 in five runs and 0.03893 in one. The
+# digest therefore holds every decision of the width (statuses, objectives, bounds, model sizes,
+# the numbers of builds, solves and placements, the results) and leaves out these measured times.
+MEASURED = {"charged"}
+
+
+def decisions(entry):
+    return {key: value for key, value in entry.items() if key not in MEASURED and not key.endswith("_time")}
+
+
 def width_digest(status, sites):
-    """SHA-256 of one width's record and its placements, which the exploration and the build must share."""
+    """SHA-256 of the decisions of one width and its placements, which the exploration and the build must share."""
     width = [entry for entry in status.get("width", []) if entry.get("sites") == sites]
     if len(width) != 1:
         raise ExploreError(f"{status['cell']}: the status has {len(width)} records of {sites} sites")
-    placements = [entry for entry in status.get("placement", []) if entry.get("sites") == sites]
-    text = json.dumps({"width": width[0], "placements": placements}, sort_keys=True)
+    placements = [decisions(entry) for entry in status.get("placement", []) if entry.get("sites") == sites]
+    text = json.dumps({"width": decisions(width[0]), "placements": placements}, sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
 
 

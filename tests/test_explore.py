@@ -38,6 +38,50 @@ def test_build_at_recipe_width_repeats_the_exploration(explored, built):
     assert (built.out / "gds" / "tc_inv.gds").read_bytes() == (explored.out / "gds" / "tc_inv.gds").read_bytes()
 
 
+def small_status():
+    return {"cell": "tc_inv",
+            "width": [{"sites": 3, "status": "INFEASIBLE", "charged": 0.5},
+                      {"sites": 4, "status": "FEASIBLE", "builds": 2, "solves": 3, "placements": 1,
+                       "charged": 3.103, "count": 40.0}],
+            "placement": [{"sites": 4, "index": 1, "placement_status": "OPTIMAL", "placement_objective": 14.0,
+                           "placement_time": 0.041, "window_status": "FEASIBLE", "window_time": 1.922,
+                           "result": "routed"}]}
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("width", "charged", 3.102),
+    ("placement", "placement_time", 0.0389),
+    ("placement", "window_time", 1.9),
+])
+def test_digest_leaves_out_the_solver_times(section, key, value):
+    # CP-SAT's deterministic time of a two-worker solve that ends by a proof varies in its last digits
+    status = small_status()
+    changed = small_status()
+    changed[section][-1][key] = value
+
+    assert explore.width_digest(changed, 4) == explore.width_digest(status, 4)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("width", "solves", 4),
+    ("width", "count", 50.0),
+    ("placement", "placement_objective", 15.0),
+    ("placement", "window_status", "OPTIMAL"),
+    ("placement", "result", "unrouted"),
+])
+def test_digest_holds_every_decision(section, key, value):
+    status = small_status()
+    changed = small_status()
+    changed[section][-1][key] = value
+
+    assert explore.width_digest(changed, 4) != explore.width_digest(status, 4)
+
+
+def test_digest_of_a_width_not_in_the_status_fails():
+    with pytest.raises(explore.ExploreError, match="the status has 0 records of 5 sites"):
+        explore.width_digest(small_status(), 5)
+
+
 @pytest.mark.parametrize("key, message", [
     ("gds", "the build's GDS differs from the exploration's"),
     ("width_record", "the build's record at 4 sites differs from the exploration's"),
