@@ -12,6 +12,9 @@ changed plan. The seven rows after those come from a review of recipe widths
 and the flip-flop's staging (findings 14 to 17) and from three single-reviewer
 readings of the generator rows that the plan added for cells past ten devices
 (findings 18 to 20), each reviewer seeing only the requirements and the plan.
+The last seven come from a review of the placement steps as built, by one
+reviewer who saw only the requirements, the plan and the generator document's
+account of the change.
 Nothing was simulated for the TDC rows because the TDC cells do not exist yet.
 
 The table records no results. Its last column names the test or run that
@@ -117,8 +120,36 @@ row of the pending list that stands for it.
    * - The first rows that replaced the core cut assumed what the routing model does not hold. The whole-cell model takes placement constraints only through assumptions, so it accepted placements that break the row order, pitch and pair distance, and a supply strip may reach its rail by a jog while a signal passes over it on Metal2.
      - high
      - Joint placement and routing first is dropped. Straight supply strips become a named restriction of the status, kept only if the test cases measure better with it.
-     - Comes with the placement steps, which are not built yet. A unit case where a strip would have to jog fails under the restriction with the restriction named in its status, and every placement that the restricted whole-cell model routes for the test cases is still allowed by the placement model.
+     - Comes with the supply-strip step, which is not built yet: the other placement steps landed first, and the status names no supply-strip restriction until it does. A unit case where a strip would have to jog must then fail under the restriction with the restriction named in its status, and every placement that the restricted whole-cell model routes for the test cases must still be allowed by the placement model. Joint placement and routing is not in the code.
    * - Topologies first never returned to column variants, and cheap proofs bought no placements. With the assumption held to the end of a width and four placements a width, the column variants of tried topologies (finding 9's repair among them) were never tried, and the four-placement bound, not the units, ended each width of the measured gate.
      - high
      - The topology cut follows every failed routing, proved or undecided, holds for a fixed share of a width's placements and is then dropped, and the placements a width may try follow from its unit count.
-     - Comes with the placement steps, which are not built yet. Finding 9's case with more topologies than the share must route its moved-break placement, and a width's placement bound must grow when its proofs get cheaper. The agreement of the exploration and the build at a recipe width is checked by ``make widths`` now.
+     - ``tests/test_placement_steps.py::test_column_variant_comes_back_after_the_share`` runs tc_break at 6 sites (64 topologies against a share of 15 of its 30 placements) with a stand-in router under which the first placement fails and only its column variants route, and the search routes a column variant after dropping the literal, once at the share and once when half of the units are spent first. ``::test_cheaper_proofs_buy_more_placements`` gives each proof 10, 4 and 1 units and checks that the width tries more placements each time, up to its bound of 30. ``make widths`` checks that the exploration and the build agree at every recipe width.
+   * - The topology literal outlived the count. At about 10 units a proved placement, a 6-device gate's 80 units ran out after 7 to 9 placements, before the share of 20, so the column variants never came back and no width could be proved infeasible.
+     - high
+     - The literal is also dropped when half of the width's units are spent.
+     - ``tests/test_placement_steps.py::test_column_variant_comes_back_after_the_share`` at 3 units a proof drops the literal after 10 placements, before the share of 15, and still routes the column variant. The exploration run in doc/generator.rst records each width's drop in its status.
+   * - The free-column proof was deferred, not saved. After the drop each tried topology had to come back and fail again before its proof ran.
+     - medium
+     - At the drop, the flips and shares of every placement proved unroutable are tried once with free columns, and each new one after the drop at once.
+     - tc_inv's exploration proves 3 sites infeasible (doc/generator.rst, placement steps), and ``tests/test_search.py::test_placement_count_runs_out`` proves tc_tight infeasible with 8 placements and not with 7.
+   * - Windows were kept against the change's own figures: an unroutable placement paid for the window build, two window solves and the whole-cell proof.
+     - medium
+     - Every placement is routed on the whole-cell model by assumptions. Windows are left only for the placements that look for a routing without Metal2. The cost of a proved placement against the plan's 2 units is stated.
+     - The exploration runs in doc/generator.rst, placement steps and results.
+   * - Some decisions rested on runs that did not measure the step: the span row used an earlier hint, the window row one worker, and the hint had no figure.
+     - medium
+     - The rows name what each run measured, and the hint was measured on and off on the code that landed.
+     - doc/generator.rst, placement steps, names each run.
+   * - The central flip-flop has no demonstrated path. By the plan's figures its whole-cell model holds about 1.3 million constraints, so a width of 360 units buys a few proved placements, and supply strips, the routing hint and stage order are not built.
+     - high
+     - Stated as not met in doc/generator.rst. The flip-flop stays in the pending list until it is drawn, and the remaining steps come before it.
+     - Pending row ``unbuilt:cell:rh_dff_rsrld_1``. tc_logic34 stands for it in the generator's test cases.
+   * - Chain contacts can differ between study twins: the node between MN2 and MN3 of the RSR and stacked tristate inverters may be plain in one and contacted in the other.
+     - medium
+     - Not fixed yet, because the stacked tristate inverter is not drawn. The study must compare diffusion areas of shared nodes before it credits a difference to the tie.
+     - Comes with rh_tinv_stack_1 (pending row ``unbuilt:cell:rh_tinv_stack_1``).
+   * - Determinism across processes is not shown: the hint's trails and the device order could follow Python's hash seed.
+     - low
+     - The device sort key sorts each device's drain and source, and the hint and the chains iterate over lists and insertion-ordered dictionaries only, never over sets.
+     - ``make widths`` compares the exploration and a later build, which run in separate interpreters with different hash seeds, and requires equal GDS.

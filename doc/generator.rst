@@ -71,8 +71,8 @@ Placement model
      - a gate column and a flip per device; for each ordered pair in a row, whether the second follows
        the first, whether they share a diffusion, and whether that shared diffusion is left without a
        contact (a plain share)
-     - a Hamiltonian path through each row (AddCircuit); shared nets must agree; a shared diffusion is
-       left uncontacted exactly when its net has no other terminal; pitch 4 (Gat.b) or 7 (Cnt.f), or the
+     - a Hamiltonian path through each row (AddCircuit); shared nets must agree; a shared diffusion
+       may be left uncontacted only when its net has no other terminal, and a recipe pair's then is; pitch 4 (Gat.b) or 7 (Cnt.f), or the
        recipe's D; 14 columns between unshared neighbours (Act.b); contacts at least 4 columns from a
        cell side (Act.b across the abutment)
    * - poly band
@@ -86,11 +86,34 @@ Placement model
      - the nets that need a node at a column, plus the extra rows of the contact strips there, fit in
        the 9 Metal1 tracks; a strip within 4 columns (M1.b) takes its rows from every other net; a net
        carried across a column by its poly strap needs no node there
+   * - chains (a restriction)
+     - none of their own
+     - two devices of equal width joined by an internal series node (no other diffusion terminal, no
+       gate, no pin) share that diffusion, with or without a contact
+   * - equal devices
+     - none of their own
+     - of two devices with the same type, size and nets that are in no recipe pair or chain, the first
+       by name lies to the left
 
 The capacity constraint is a necessary condition for any routing, because Metal2 runs only vertically
 and every net that crosses a column must do so on Metal1 or on its strap. It removes no routable
 placement. The objective is the summed horizontal span of the signal nets' terminals, then the band
 length. The band found here only shows that one exists; the router draws its own.
+
+Before the models are built the devices are sorted by type, gate net, diffusion nets, width and name,
+so the line order of the schematic does not change them. tc_nand3 and tc_nand3_reordered, the same
+gate with its devices renamed and listed in another order, give placement models that differ only in
+their names (``tests/test_placement_steps.py``), and their explorations charged the same units and
+routed the same width.
+
+The placement model takes a constructive placement as its hint (``rhcells/hint.py``). The devices are
+split into stages, the groups joined through diffusion nets other than the supplies, and the stages
+are taken in order of their depth from the cell's inputs. In each row a stage's devices follow Euler
+trails of its diffusion graph (Hierholzer's algorithm, with the nets of odd degree joined to one extra
+node), so that neighbours share a net, and a trail is turned round where that lets it share a supply
+with the one before. The two rows are then packed from the left at their least pitches, and the next
+N and P devices on one gate net take the same column where that breaks no share. The hint need not
+meet the band and capacity constraints, and CP-SAT repairs it where it breaks one.
 
 Routing model
 -------------
@@ -148,26 +171,41 @@ The build solves at the recipe's width only. The exploration, and a build of a r
 width, try widths from a lower bound (the longer diffusion row at the plain pitch) up to the recipe's
 ``max_sites``. The steps at each width are the same in both:
 
-#. One worker looks for a placement, and two then shorten its span from it as a hint. INFEASIBLE
-   ends the width. A width whose placement model finds nothing within its count is undecided, and the
-   search goes on.
-#. The placement is routed in its windows. A first routing is looked for without Metal2, which most
-   cells do not need, and then with it, and a routing found is improved from a hint.
-#. If the windows give no routing, the placement is routed on the whole-cell model. Only this can
-   prove it unroutable.
-#. If it is proved unroutable, the same flips and shares are tried on the whole-cell model with the
-   columns and band left free. If that is infeasible too, no column assignment of those flips and
-   shares can route, and the cut takes all of them. Otherwise the cut excludes exactly the placement
-   (its gate columns, flips, shares and breaks, at this width). Moving a spare site into a crowded
-   column can make a placement routable, so nothing wider is cut.
-#. A placement whose routing is undecided is cut as well, and the status then records that the width
-   is not proved least.
-#. When a routing needs Metal2, two more placements of the width are tried for one without it.
+#. One worker looks for the placement of shortest span, starting from the constructive hint described
+   above. INFEASIBLE ends the width. A width whose placement model finds nothing within its count is
+   undecided, and the search goes on.
+#. The placement is routed on the whole-cell model, which is built once for the width and takes each
+   placement by assumptions. One worker looks for a first routing, which proves the placement
+   unroutable if there is none, and two workers improve a routing found from it as a hint. A placement
+   that routes is routed again on its window model, which holds each net only within its terminals'
+   span and a site on either side, because there the improvement reaches a bound, and the better of
+   the two routings is kept.
+#. A placement that does not route is cut exactly (its gate columns, flips, shares and breaks, at this
+   width). A second cut, which holds only while an assumed literal does, makes the next placements
+   differ from it in the order, flips or shares of a row (topologies first). Moving a spare site into
+   a crowded column can make a placement routable, so nothing wider is cut.
+#. The literal is held until half of the width's placements or half of its units are spent, or until
+   no new topology is left, and then dropped, so that the column variants of the tried topologies come
+   back. A width is proved infeasible only without it.
+#. When the literal is dropped, the flips and shares of each placement proved unroutable are tried
+   once more on the whole-cell model with the columns and band left free. If that is infeasible too,
+   no column assignment of them can route, and the cut takes all of them. After the drop every new
+   unroutable set of flips and shares gets the same proof at once.
+#. A placement whose routing is undecided is cut in the same two ways, and the status then records
+   that the width is not proved least.
+#. When a routing needs Metal2, two more placements of the width are routed in their windows without
+   Metal2, and a routing without it replaces the first.
 
-Every build and every solve is charged to the count of its width. A solve is charged its deterministic
-time and a build 5e-5 units for each constraint, which is about its Python time on the development
-machine. Each width has a count of its own, 20 units and 10 more for each device, so what happens at
-one width never depends on what the narrower widths cost. The counts are constants of
+Every build and every solve is charged to the count of its width. A build is charged 5e-5 units for
+each constraint, which is about its Python time on the development machine. A solve is charged its
+deterministic time and 5e-5 units for each constraint of its model, because CP-SAT's deterministic time
+leaves out loading and presolving the model: one routing solve of tc_nand3 took 2 to 5 CPU s against
+0.2 to 0.7 units of deterministic time. With that charge one unit is about one CPU second on the
+development machine (tc_nand3's exploration charged 200 units in 201 s). Each width has a count of its
+own, 20 units and 10 more for each device, so what happens at one width never depends on what the
+narrower widths cost. A width may try one placement for every two units of its count, the cost that
+the plan set for a placement proved unroutable, and the topology literal is held for the first half of
+them, or for the first half of its units if those run out sooner. The counts are constants of
 ``rhcells/search.py``, the same on every machine.
 
 .. list-table::
@@ -175,31 +213,29 @@ one width never depends on what the narrower widths cost. The counts are constan
 
    * - count
      - value
-   * - first placement
+   * - placement
      - 5
-   * - shorter span from the first placement
-     - 5
-   * - first routing in the windows
+   * - first routing of one placement
      - 10
    * - improvement of a routing
      - 1
-   * - whole-cell routing of one placement
-     - 3
-   * - whole-cell routing for every column
+   * - routing of flips and shares for every column
      - 3
    * - placements for one width
-     - 4
+     - one for every 2 units (30 for rh_inv_rsr_1, 60 for rh_tinv_rsr_1)
+   * - placements that differ in topology first
+     - half of those, within half of the units
    * - placements looked at for a routing without Metal2
      - 2
    * - each width
-     - 20 + 10 per device (60 for an inverter, 120 for rh_tinv_rsr_1)
+     - 20 + 10 per device (60 for rh_inv_rsr_1, 120 for rh_tinv_rsr_1)
 
 CP-SAT runs with seed 1 and two workers in its deterministic interleaved mode, so a rebuild gives the
 same GDS and LEF on every machine. Presolve probing and symmetry detection are switched off because on
 the inverters they took about half of the wall time.
 
 ``build/gds/CELL.status`` records the status, width, how the width was found (``searched``), whether
-it is proved least, the restrictions in force (none yet), objective, bound and gap, the builds, solves
+it is proved least, the restrictions in force (``chains`` where the cell has a series node), objective, bound and gap, the builds, solves
 and placements and the units charged, and one table for every width and every placement tried with
 the model sizes (variables and constraints), status, objective and time of each model. Each width's
 table also holds its own builds, solves, placements, units charged and count. A build at the recipe's
@@ -236,6 +272,81 @@ the table and recipes are committed with the change.
 The build runs as many cells at once as there are cores, each with its own two CP-SAT workers and the
 largest cells first. CP-SAT's deterministic interleaved search does not depend on the load, so the
 views are the same whether the cells are built one at a time or several at once.
+
+Placement steps
+---------------
+
+The plan's steps past ten devices were taken in its order and measured on the test cases before the
+next. Every step changes the models of every cell alike. The measurements below are single runs of
+``python -m rhcells.build --explore`` on the code of this landing with the one step changed, under
+``taskset`` on two cores each, and the CPU is the build's process time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - step
+     - state
+     - what was measured
+   * - window model reused by assumptions on the whole-cell model
+     - dropped
+     - On tc_nand3 at 6 sites a one-worker routing solve by assumptions on the whole-cell model (75,915
+       constraints) took 4.0 CPU s, against 0.6 s to build the window model (35,912 constraints) and
+       2.2 s to solve it. Both proved the placement unroutable.
+   * - spans shortened after a placement routes
+     - dropped
+     - Placements found without the span objective, from an earlier hint that packed each row on its
+       own, were unroutable eight times out of eight on tc_nand3 at 7 sites, where the shortest-span
+       placement routes at the first attempt.
+   * - whole-cell routing for every placement
+     - kept
+     - The windows gave no proof, so an unroutable placement paid for a window build, two window solves
+       and the whole-cell proof. On tc_nand3, routing every placement on the whole-cell model charged
+       5.4 units a placement against 10.5 with the windows first, and reached the same 7 sites (36
+       placements in 232 CPU s against 19 in 201 s). Against the plan's 2 units, a placement proved
+       unroutable costs 4 to 6 units on the 6-device gates. The whole-cell improvement seldom reaches a
+       bound, so a placement that routes is routed again in its windows.
+   * - free-column proof only where it can pay
+     - kept
+     - It runs once for each unroutable set of flips and shares when the topology literal is dropped,
+       and at once for each new one after that. Without it tc_inv tried 20 placements at 3 sites and
+       ended undecided. With it, 3 sites is proved infeasible after 8.
+   * - placements from the unit count
+     - kept
+     - A width may try one placement for every two units. With the load charge, the 6-device gates'
+       counts, not the bound, ended every undecided width (5 to 11 placements).
+   * - topologies first
+     - kept
+     - On the 6-device gates the count would run out before the share of 20 placements, so the literal
+       is also dropped when half of the units are spent. ``tests/test_placement_steps.py`` covers the
+       return of the column variants both ways.
+   * - supply strips
+     - not built
+     - Not taken in this landing.
+   * - chains
+     - kept, changed
+     - With the chained diffusion left uncontacted, as the plan had it, tc_nand3 has no placement at
+       any width, because three gates at the 0.32 um pitch leave the middle strap no room for its gate
+       contact. A chain may therefore share with a contact; a recipe pair's internal node stays plain.
+   * - equal devices
+     - kept
+     - Exact, and none of the measured cells has two equal devices, so it changed no run.
+   * - constructive hint
+     - kept
+     - With the hint, tc_nand3 charged 192 units (306 CPU s) and tc_aoi21 285 (534 s), against 199
+       (320 s) and 296 (541 s) without it, at the same 7 and 8 sites. These runs were made before a
+       routed placement was routed again in its windows, which changes neither figure's width.
+   * - band resource
+     - dropped
+     - It adds nothing: two nets' contact spots lie at least 7 columns apart because of the band's own
+       poly spacing (Gat.b with 3 steps of poly either side of a contact), more than the 5 of Cnt.b.
+       ``tests/test_placement_steps.py`` places spots of two nets 5, 6 and 7 columns apart.
+   * - routing hint
+     - not built
+     - Not taken in this landing.
+   * - stage order
+     - not built
+     - Not taken in this landing. No recipe sets it.
 
 What the grid costs
 -------------------

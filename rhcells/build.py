@@ -180,13 +180,12 @@ def argument_parser(prog="python -m rhcells.build"):
     defaults = search.Counts()
     parser.add_argument("--place-limit", type=float, default=defaults.place)
     parser.add_argument("--route-limit", type=float, default=defaults.route)
-    parser.add_argument("--whole-limit", type=float, default=defaults.whole)
     parser.add_argument("--width-limit", type=float, default=defaults.width,
                         help="units for each width (default: the formula of the device count)")
+    parser.add_argument("--whole-limit", type=float, default=defaults.whole)
     parser.add_argument("--improve-limit", type=float, default=defaults.improve)
     parser.add_argument("--placements", type=int, default=defaults.placements)
     parser.add_argument("--alternatives", type=int, default=defaults.alternatives)
-    parser.add_argument("--place-improve-limit", type=float, default=defaults.place_improve)
     return parser
 
 
@@ -216,9 +215,8 @@ def run(args):
             print(f"{name}: drawn again from its solution")
         return 0
 
-    counts = search.Counts(place=args.place_limit, route=args.route_limit, whole=args.whole_limit,
-                           width=args.width_limit, placements=args.placements, improve=args.improve_limit,
-                           alternatives=args.alternatives, place_improve=args.place_improve_limit)
+    counts = search.Counts(place=args.place_limit, route=args.route_limit, whole=args.whole_limit, width=args.width_limit,
+                           placements=args.placements, improve=args.improve_limit, alternatives=args.alternatives)
     # the largest cells start first, so that they do not finish last alone
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {name: pool.submit(build_cell, name, args.cells_dir, out, counts, args.explore)

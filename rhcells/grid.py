@@ -6,6 +6,8 @@ and a contact column c at h = 2c. Metal1 nodes lie on the template's track rows,
 tracks.
 """
 
+from dataclasses import replace
+
 from . import template as tp
 from .rules import value
 
@@ -120,6 +122,53 @@ def internal_pair(cell, net):
         return False
     count = sum((device.drain == net) + (device.source == net) for device in cell.devices)
     return count == 2 and all(device.gate != net for device in cell.devices)
+
+
+def canonical(cell):
+    """The cell with its devices in an order of their nets, so that the schematic's line order does
+    not change the models. Devices that differ only in name are interchangeable, so their names
+    decide among them."""
+    def key(device):
+        return (device.kind, device.gate, tuple(sorted((device.drain, device.source))), device.width, device.name)
+
+    return replace(cell, devices=sorted(cell.devices, key=key))
+
+
+def chains(cell):
+    """Pairs of devices joined by an internal series node of two diffusion terminals of equal width."""
+    pairs = []
+    for net in cell.nets:
+        if not internal_pair(cell, net):
+            continue
+        left, right = [device for device in cell.devices if net in (device.drain, device.source)]
+        if left.kind == right.kind and left.width == right.width and left is not right:
+            pairs.append((left, right))
+    return pairs
+
+
+def equal_devices(cell, recipe):
+    """Pairs of devices of one type, width and nets, with the same role in every recipe pair and chain."""
+    partners = {}
+    for first, second, distance in recipe.pairs:
+        partners.setdefault(first, []).append((second, distance))
+        partners.setdefault(second, []).append((first, distance))
+    for left, right in chains(cell):
+        partners.setdefault(left.name, []).append((right.name, "chain"))
+        partners.setdefault(right.name, []).append((left.name, "chain"))
+
+    def signature(device):
+        return (device.kind, device.width, device.length, device.gate, tuple(sorted((device.drain, device.source))))
+
+    pairs = []
+    ordered = sorted(cell.devices, key=lambda device: device.name)
+    for index, first in enumerate(ordered):
+        for second in ordered[index + 1:]:
+            if signature(first) != signature(second):
+                continue
+            if partners.get(first.name) or partners.get(second.name):
+                continue
+            pairs.append((first, second))
+    return pairs
 
 
 def minimum_sites(cell, recipe):

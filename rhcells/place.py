@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from . import grid
+from . import grid, hint
 from . import template as tp
 from .schematic import SUPPLIES
 
@@ -86,12 +86,17 @@ class PlaceModel(BooleanModel):
         self.devices = {device.name: device for device in cell.devices}
         self.gate_nets = sorted({device.gate for device in cell.devices}, key=cell.nets.index)
         self.m1_columns = grid.metal1_columns(self.columns)
+        self.restrictions = []
         self._devices()
         self._rows()
+        self._chains()
+        self._equal_devices()
         self._band()
         self._strips()
         self._capacity()
         self._objective()
+        self._hint()
+        self.size = model_size(self.m)
 
     # devices and rows
     def _devices(self):
@@ -114,6 +119,7 @@ class PlaceModel(BooleanModel):
         m = self.m
         self.share = {}
         self.plain = {}
+        self.follows = {}
         pitches = {}
         for first, second, distance in self.recipe.pairs:
             pitches[(first, second)] = pitches[(second, first)] = grid.pair_pitch(distance)
@@ -129,6 +135,7 @@ class PlaceModel(BooleanModel):
                 for j, right in enumerate(row, start=1):
                     if i != j:
                         follows = m.NewBoolVar(f"next_{left.name}_{right.name}")
+                        self.follows[(left.name, right.name)] = follows
                         arcs.append((i, j, follows))
                         self._neighbours(left, right, follows, pitches.get((left.name, right.name)))
             if len(row) == 1:
@@ -155,10 +162,12 @@ class PlaceModel(BooleanModel):
                              self.flip[right.name] if right_flip else self.flip[right.name].Not()]
                 if net != other:
                     m.AddBoolOr([share.Not()] + [literal.Not() for literal in condition])
-                elif grid.internal_pair(self.cell, net):
-                    m.AddBoolOr([share.Not(), plain] + [literal.Not() for literal in condition])
-                else:
+                elif not grid.internal_pair(self.cell, net):
                     m.AddBoolOr([plain.Not()] + [literal.Not() for literal in condition])
+                elif fixed_pitch is not None:
+                    m.AddBoolOr([share.Not(), plain] + [literal.Not() for literal in condition])
+                # Any other internal series node may be shared with or without a contact, because three
+                # gates at the uncontacted pitch leave the middle strap no room for its gate contact.
         distance = self.gate[right.name] - self.gate[left.name]
         if fixed_pitch is not None:
             m.Add(distance == fixed_pitch).OnlyEnforceIf(share)
@@ -168,6 +177,23 @@ class PlaceModel(BooleanModel):
             m.Add(distance == grid.contacted_pitch()).OnlyEnforceIf([share, plain.Not()])
         m.Add(distance >= 2 * grid.contacted_pitch()).OnlyEnforceIf([follows, share.Not()])
         m.Add(distance >= grid.plain_pitch()).OnlyEnforceIf(follows)
+
+    def _chains(self):
+        """Devices joined by an internal series node share that diffusion, as a recipe pair does."""
+        paired = {frozenset((first, second)) for first, second, _ in self.recipe.pairs}
+        chained = False
+        for left, right in grid.chains(self.cell):
+            if frozenset((left.name, right.name)) in paired:
+                continue
+            self.m.AddBoolOr([self.share[(left.name, right.name)], self.share[(right.name, left.name)]])
+            chained = True
+        if chained:
+            self.restrictions.append("chains")
+
+    def _equal_devices(self):
+        """Of two devices that differ only in name, the first by name lies to the left."""
+        for first, second in grid.equal_devices(self.cell, self.recipe):
+            self.m.Add(self.gate[first.name] < self.gate[second.name])
 
     # poly band
     def _band(self):
@@ -332,6 +358,32 @@ class PlaceModel(BooleanModel):
         self.objective_expression = WEIGHT_SPAN * sum(spans) + poly
         m.Minimize(self.objective_expression)
 
+    def _hint(self):
+        """The constructive placement as the solver's hint; CP-SAT repairs whatever it breaks."""
+        devices, shares = hint.placement(self.cell, self.recipe, self.sites)
+        self.set_hint(devices, shares)
+
+    def set_hint(self, devices, shares):
+        m = self.m
+        m.ClearHints()
+        low, high = grid.gate_range(self.columns)
+        for name, (column, flipped) in devices.items():
+            m.AddHint(self.gate[name], min(max(column, low), high))
+            m.AddHint(self.flip[name], bool(flipped))
+            for other, literal in self.at[name].items():
+                m.AddHint(literal, other == column)
+        order = sorted(devices, key=lambda name: devices[name][0])
+        after = {}
+        for kind in ("n", "p"):
+            names = [name for name in order if self.devices[name].kind == kind]
+            after.update(zip(names, names[1:]))
+        shared = {(left, right): contacted for left, right, contacted in shares}
+        for key, literal in self.follows.items():
+            m.AddHint(literal, after.get(key[0]) == key[1])
+        for key, literal in self.share.items():
+            m.AddHint(literal, key in shared)
+            m.AddHint(self.plain[key], key in shared and not shared[key])
+
     # cuts
     def cut(self, placement, columns=True):
         """Excludes exactly this placement: its columns, flips, shares and breaks.
@@ -344,6 +396,21 @@ class PlaceModel(BooleanModel):
         """
         solution = self.assignment(placement, columns)
         self.m.AddBoolOr([literal.Not() if value else literal for literal, value in solution])
+
+    def topology_cut(self, placement, enforced):
+        """The next placements differ from this one in order, flips or shares while enforced holds."""
+        pairs = self.topology(placement)
+        self.m.AddBoolOr([literal.Not() if value else literal for literal, value in pairs]).OnlyEnforceIf(enforced)
+
+    def topology(self, placement):
+        order = sorted(placement.devices, key=lambda name: placement.devices[name][0])
+        kind = {name: device.kind for name, device in self.devices.items()}
+        after = {}
+        for row in ("n", "p"):
+            names = [name for name in order if kind[name] == row]
+            after.update(zip(names, names[1:]))
+        pairs = [(literal, after.get(left) == right) for (left, right), literal in self.follows.items()]
+        return pairs + self.assignment(placement, columns=False)
 
     def assignment(self, placement, columns=True):
         # one column literal a device is enough, because each device takes exactly one column

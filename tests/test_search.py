@@ -89,13 +89,13 @@ def status_of(result, name):
 
 def test_undecided_width_goes_on(builder, tmp_path):
     # tc_break's recipe gives no width, so the build searches from the least one
-    result = builder(tmp_path, ["tc_break"], placements=1, alternatives=0, whole_limit=0.1, place_improve_limit=0.2)
+    result = builder(tmp_path, ["tc_break"], placements=2, alternatives=0, whole_limit=0.1)
     status = status_of(result, "tc_break")
     widths = {width["sites"]: width for width in status["width"]}
 
     assert status["status"] in SOLVED
     assert widths[5]["status"] == "UNKNOWN"
-    assert "1 placements tried" in widths[5]["note"]
+    assert "2 placements tried" in widths[5]["note"]
     assert status["sites"] > 5
     assert status["least_width_proved"] is False
     assert (tmp_path / "lef" / "tc_break.lef").exists()
@@ -176,10 +176,13 @@ def test_status_records_builds_solves_and_placements(built):
             if "placement_constraints" in width:
                 assert width["placement_variables"] > 0
         for attempt in status.get("placement", []):
-            assert attempt["window_variables"] > 0 and attempt["window_constraints"] > 0
-            assert attempt["window_status"] in ("OPTIMAL", "FEASIBLE", "INFEASIBLE", "UNKNOWN")
+            routed_on = "window" if attempt.get("purpose") == "without Metal2" else "whole"
+            assert attempt[f"{routed_on}_status"] in ("OPTIMAL", "FEASIBLE", "INFEASIBLE", "UNKNOWN")
+            if attempt["index"] == 1 or routed_on == "window":
+                assert attempt[f"{routed_on}_variables"] > 0 and attempt[f"{routed_on}_constraints"] > 0
         if status["status"] in SOLVED:
-            assert status["placement"][-1]["result"] in ("routed", "kept the earlier routing", "routed without Metal2")
+            assert status["placement"][-1]["result"] in ("routed", "routed, then again in its windows",
+                                                         "kept the earlier routing", "routed without Metal2")
             assert status["objective"] >= status["bound"]
 
 
@@ -211,6 +214,8 @@ def test_capacity_counts_nets_across_a_column(monkeypatch, count, expected):
         devices[device.name] = ((left if device.name[2] == "L" else right)[index], False)
     if expected.endswith("without capacity"):
         monkeypatch.setattr(PlaceModel, "_capacity", lambda self: None)
+    # each net n<i> joins two drains and nothing else, which the chains would pull together
+    monkeypatch.setattr(PlaceModel, "_chains", lambda self: None)
     place = PlaceModel(cell, Recipe("tc_crossing", ["G"], []), sites)
     result = feasible(place, Placement(sites, devices, []))
     assert (result in SOLVED) == expected.startswith("FEASIBLE"), result

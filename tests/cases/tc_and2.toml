@@ -1,0 +1,4 @@
+cell = "tc_and2"
+inputs = ["A", "B"]
+outputs = ["Y"]
+max_sites = 12

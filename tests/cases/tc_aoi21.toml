@@ -1,0 +1,4 @@
+cell = "tc_aoi21"
+inputs = ["A", "B", "C"]
+outputs = ["Y"]
+max_sites = 12

@@ -1,0 +1,4 @@
+cell = "tc_maj3"
+inputs = ["A", "B", "C"]
+outputs = ["Y"]
+max_sites = 24

@@ -1,0 +1,9 @@
+* tc_oai21: or-and-invert, Y = !((A | B) & C), a 6-device case for the generator
+.subckt tc_oai21 A B C Y VDD VSS
+XMN1 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN2 Y B n1 VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN3 n1 C VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMP1 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP2 Y B p1 VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP3 Y C VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends tc_oai21

@@ -1,0 +1,256 @@
+"""Placement steps: chains, equal devices, the band resource, the constructive hint, topologies first and
+the line order of a schematic."""
+
+from pathlib import Path
+
+import pytest
+from ortools.sat.python import cp_model
+
+from rhcells import grid, hint, search
+from rhcells.place import Placement, PlaceModel
+from rhcells.route import Solution
+from rhcells.schematic import Cell, Device, Recipe, read_recipe, read_schematic
+
+CASES = Path(__file__).parent / "cases"
+SOLVED = ("OPTIMAL", "FEASIBLE")
+
+
+def load(name):
+    return read_schematic(CASES / f"{name}.spice"), read_recipe(CASES / f"{name}.toml")
+
+
+def nmos(name, drain, gate, source, width=740):
+    return Device(name, "n", drain, gate, source, "VSS", width, 130)
+
+
+def solve(model, limit=10.0):
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    solver.parameters.max_deterministic_time = limit
+    return solver, solver.StatusName(solver.Solve(model))
+
+
+def with_fixed(place, literals):
+    model = place.m.clone()
+    model.clear_objective()
+    model.ClearHints()
+    for literal, value in literals:
+        model.Add(literal == int(value))
+    return model
+
+
+# chains
+
+def series_cell(upper_width=740, extra=None, port=False):
+    devices = [nmos("XA", "Y", "A", "n1"), nmos("XB", "n1", "B", "VSS", upper_width)]
+    if extra:
+        devices.append(extra)
+    return Cell("tc_series", ["A", "B", "Y", "VDD", "VSS"] + (["n1"] if port else []), devices)
+
+
+def test_series_node_of_equal_widths_is_a_chain():
+    assert [(left.name, right.name) for left, right in grid.chains(series_cell())] == [("XA", "XB")]
+
+
+@pytest.mark.parametrize("cell", [
+    series_cell(upper_width=820),
+    series_cell(extra=nmos("XC", "n1", "C", "VSS")),
+    series_cell(extra=nmos("XC", "Y", "n1", "VSS")),
+    series_cell(port=True),
+], ids=["unequal widths", "third diffusion", "gate on the node", "node is a pin"])
+def test_series_node_just_past_a_chain_is_not_one(cell):
+    assert grid.chains(cell) == []
+
+
+@pytest.mark.parametrize("order", [("XA", "XB"), ("XB", "XA")])
+def test_chained_devices_share_their_node_in_either_line_order(order):
+    cell = series_cell()
+    cell.devices.sort(key=lambda device: order.index(device.name))
+    place = PlaceModel(cell, Recipe("tc_series", ["A", "B"], ["Y"]), 6)
+    # the two devices apart, with no share, breaks the chain
+    apart = with_fixed(place, [(place.share[("XA", "XB")], 0), (place.share[("XB", "XA")], 0)])
+
+    assert place.restrictions == ["chains"]
+    assert solve(apart)[1] == "INFEASIBLE"
+    assert solve(with_fixed(place, []))[1] in SOLVED
+
+
+# equal devices
+
+def parallel_cell(second_width=740, names=("XA", "XB")):
+    devices = [nmos(names[0], "Y", "A", "VSS"), nmos(names[1], "Y", "A", "VSS", second_width)]
+    return Cell("tc_parallel", ["A", "Y", "VDD", "VSS"], devices)
+
+
+@pytest.mark.parametrize("names", [("XA", "XB"), ("XB", "XA")])
+def test_equal_devices_are_ordered_by_name(names):
+    cell = parallel_cell(names=names)
+    place = PlaceModel(cell, Recipe("tc_parallel", ["A"], ["Y"]), 6)
+    first_right = with_fixed(place, [(place.at["XB"][8], 1), (place.at["XA"][15], 1)])
+    first_left = with_fixed(place, [(place.at["XA"][8], 1), (place.at["XB"][15], 1)])
+
+    assert [(left.name, right.name) for left, right in grid.equal_devices(cell, Recipe("tc_parallel", [], []))] \
+        == [("XA", "XB")]
+    assert solve(first_right)[1] == "INFEASIBLE"
+    assert solve(first_left)[1] in SOLVED
+
+
+def test_devices_one_width_step_apart_are_not_equal():
+    cell = parallel_cell(second_width=745)
+    assert grid.equal_devices(cell, Recipe("tc_parallel", [], [])) == []
+
+
+def test_devices_in_a_recipe_pair_are_not_ordered():
+    cell = parallel_cell()
+    assert grid.equal_devices(cell, Recipe("tc_parallel", [], [], pairs=[("XA", "XB", 430)])) == []
+
+
+# The band resource adds nothing: the poly spacing of the band already keeps the contact spots of two
+# nets 7 columns apart, more than the 5 of Cnt.b.
+
+SPOTS_APART = -(-(2 * grid.BAND_CONTACT + grid.BAND_SPACE) // 2)
+
+
+@pytest.mark.parametrize("nets", [("A", "B"), ("B", "A")])
+@pytest.mark.parametrize("apart, expected", [(grid.CONTACT_SPACE, "INFEASIBLE"), (SPOTS_APART - 1, "INFEASIBLE"),
+                                             (SPOTS_APART, "SOLVED")])
+def test_contact_spots_of_two_nets_are_further_apart_than_cnt_b(nets, apart, expected):
+    cell = Cell("tc_two_gates", ["A", "B", "Y", "VDD", "VSS"],
+                [nmos("XA", "Y", "A", "VSS"), nmos("XB", "Y", "B", "VSS")])
+    place = PlaceModel(cell, Recipe("tc_two_gates", ["A", "B"], ["Y"]), 8)
+    first = min(h for h, net in place.spot if net == nets[0])
+    model = with_fixed(place, [(place.spot[(first, nets[0])], 1), (place.spot[(first + 2 * apart, nets[1])], 1)])
+
+    assert SPOTS_APART == 7 > grid.CONTACT_SPACE == 5
+    status = solve(model)[1]
+    assert (status in SOLVED) == (expected == "SOLVED"), status
+
+
+# the constructive hint
+
+def test_hint_of_a_gate_is_packed_from_the_left():
+    cell, recipe = load("tc_nand3")
+    devices, shares = hint.placement(grid.canonical(cell), recipe, 7)
+    low, _ = grid.gate_range(7 * 48 // 8)
+
+    assert min(column for column, _ in devices.values()) == low
+    assert len(shares) == 4
+    # the N and P gates on one input share a column
+    for net in ("A", "B", "C"):
+        columns = {devices[device.name][0] for device in cell.devices if device.gate == net}
+        assert len(columns) == 1, net
+
+
+def test_hint_that_breaks_a_constraint_still_gives_a_placement():
+    cell, recipe = load("tc_nand3")
+    place = PlaceModel(grid.canonical(cell), recipe, 7)
+    low, _ = grid.gate_range(place.columns)
+    # every device at one column breaks the row order and the band
+    place.set_hint({device.name: (low, False) for device in cell.devices}, [])
+
+    status, placement, _ = search.solve_placement(place, 5.0)
+    assert status in SOLVED
+    for kind in ("n", "p"):
+        columns = sorted(column for name, (column, _) in placement.devices.items() if place.devices[name].kind == kind)
+        assert all(right - left >= grid.plain_pitch() for left, right in zip(columns, columns[1:]))
+    assert solve(with_fixed(place, place.assignment(placement)))[1] in SOLVED
+
+
+# line order
+
+def stripped(model):
+    proto = model.Proto()
+    for variable in proto.variables:
+        variable.name = ""
+    for constraint in proto.constraints:
+        constraint.name = ""
+    return str(proto)
+
+
+def test_line_order_leaves_the_placement_model_unchanged():
+    # tc_nand3_reordered is tc_nand3 with its devices renamed and listed in another order
+    first, recipe = load("tc_nand3")
+    second, other = load("tc_nand3_reordered")
+    models = [PlaceModel(grid.canonical(cell), recipe, 7) for cell in (first, second)]
+
+    assert stripped(models[0].m) == stripped(models[1].m)
+
+
+# topologies first, and the placements that a width may try
+
+def topology(placement):
+    order = tuple(sorted(placement.devices, key=lambda name: placement.devices[name][0]))
+    flips = tuple(sorted((name, flipped) for name, (_, flipped) in placement.devices.items()))
+    return order, flips, tuple(sorted(placement.shares))
+
+
+def fake_route(cost, routes=lambda first, placement: False):
+    """Stands in for the router: each proof charges cost units, and a placement routes where routes()
+    says so, given the first placement tried."""
+    tried = []
+
+    def route(cell, recipe, placement, whole, ledger, counts, attempt):
+        ledger.solve(cost, 0)
+        tried.append(placement)
+        if routes(tried[0], placement):
+            solution = Solution(placement.sites, "FEASIBLE")
+            solution.devices = dict(placement.devices)
+            return "FEASIBLE", solution, whole
+        return "INFEASIBLE", None, whole
+
+    return route
+
+
+def fake_every_column(cost):
+    """Stands in for the proof with free columns, which never decides."""
+
+    def every_column(whole, placement, ledger, counts):
+        ledger.solve(cost, 0)
+        return "UNKNOWN", cost
+
+    return every_column
+
+
+def column_variant(first, placement):
+    return topology(placement) == topology(first) and placement.devices != first.devices
+
+
+@pytest.mark.parametrize("cost, dropped_before", [(0.1, 16), (3.0, 15)])
+def test_column_variant_comes_back_after_the_share(monkeypatch, cost, dropped_before):
+    # As in tc_break at 6 sites, the first placement does not route and its topology with the
+    # break moved does. tc_break has 64 topologies there, more than the share of 15 placements.
+    # At 3 units a proof, half of the 60 units are gone after 10 placements, before the share.
+    cell, recipe = load("tc_break")
+    monkeypatch.setattr(search, "route", fake_route(cost, column_variant))
+    monkeypatch.setattr(search, "every_column", fake_every_column(cost))
+    solution, width, tried = search.search_width(cell, recipe, 6, search.Counts(place=0.1, alternatives=0))
+
+    assert width["topology_share"] == 15
+    dropped = int(width["topologies_dropped"].split()[1])
+    assert dropped < dropped_before
+    assert width["topologies_dropped"].endswith("half of the width's placements or units")
+    # only a column variant of the first placement routes under the stand-in router
+    assert solution is not None
+    assert len(tried) > dropped
+
+
+def test_cheaper_proofs_buy_more_placements(monkeypatch):
+    # nothing routes, so the width ends when its units or its bound of placements run out
+    cell, recipe = load("tc_break")
+    counts = []
+    for cost in (10.0, 4.0, 1.0):
+        monkeypatch.setattr(search, "route", fake_route(cost))
+        monkeypatch.setattr(search, "every_column", fake_every_column(cost))
+        _, width, tried = search.search_width(cell, recipe, 6, search.Counts(place=0.1, alternatives=0))
+        assert width["status"] == "UNKNOWN"
+        counts.append(len(tried))
+
+    assert width["placement_bound"] == search.placement_bound(search.width_count(4)) == 30
+    assert counts[0] < counts[1] < counts[2] == 30
+
+
+def test_placement_bound_follows_the_count():
+    assert search.placement_bound(search.width_count(4)) == 30
+    assert search.topology_share(30) == 15
+    assert search.placement_bound(search.width_count(34)) == 180
