@@ -162,8 +162,8 @@ Area and timing
 
 The tables set our cells beside the kit's at the typical corner (tt, 1.2 V,
 25 C). Our figures come from one characterisation of the extracted netlists of
-this release (``python -m rhcells.characterise`` on the layouts that the
-2-core generation run of doc/generator.rst drew), read by ``python -m
+this release (``python -m rhcells.characterise`` on the layouts drawn at the
+recipe widths of doc/generator.rst), read by ``python -m
 rhcells.characterise.compare``. The kit's come from its own
 ``sg13g2_stdcell_typ_1p20V_25C.lib``, read by the same command. Our areas
 agree with the lvs figure (CELL.area_um2) of ``signoff run
@@ -174,15 +174,15 @@ the input slew that a chain of such stages settles to.
 ===============  ===========  ==========  =========  ========  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  ============
-rh_inv_stack_1   1.92 x 5.04  9.68        217 ps     170 ps    5.68 fF        51.7 pW
-rh_inv_rsr_1     2.40 x 5.04  12.10       257 ps     197 ps    6.78 fF        80.6 pW
+rh_inv_stack_1   1.92 x 5.04  9.68        211 ps     166 ps    5.57 fF        51.7 pW
+rh_inv_rsr_1     2.40 x 5.04  12.10       268 ps     205 ps    7.03 fF        80.6 pW
 sg13g2_inv_1     1.44 x 3.78  5.44        61 ps      53 ps     2.87 fF        63.0 pW
 ===============  ===========  ==========  =========  ========  =============  ============
 
 Each of our inverters has two devices in series on each side and twice the
 gate area of inv_1 on its input, so a fanout-of-4 stage is three to four
-times slower. The RSR inverter is 19 % slower than the stacked one and has
-19 % more input capacitance. We have not split that difference by cause. The
+times slower. The RSR inverter is 27 % slower than the stacked one and has
+26 % more input capacitance. We have not split that difference by cause. The
 likely ones are the contacted mid diffusion and its Metal1, which the stacked
 inverter leaves out, and the full-swing mid node, which adds Miller charge
 through the gate overlap of all four devices. Both inverters were drawn
@@ -190,7 +190,10 @@ again by the two-model generator, and their wiring, and so their input
 capacitance and delay, moved against the first release (191 ps and 264 ps,
 5.02 fF and 6.94 fF). The RSR inverter was drawn once more when the
 generator began to keep pin access points clear of the cell's Metal2
-(doc/blocks.rst), which moved it by about 1 ps and 0.02 fF. Our leakage is the power of every
+(doc/blocks.rst), which moved it by about 1 ps and 0.02 fF, and again when the
+placement steps of doc/generator.rst changed the search, which moved the stacked
+inverter to 211 ps and 5.57 fF (from 217 ps and 5.68 fF) and the RSR inverter to
+268 ps and 7.03 fF (from 257 ps and 6.78 fF). Our leakage is the power of every
 source, the input's gate current included. The kit's Liberty does not say
 how its leakage was taken, so that column compares orders of magnitude only.
 
@@ -200,19 +203,19 @@ enable is active low (TE_B). Z's capacitance is taken with the driver off.
 ===============  ===========  ==========  =========  ========  =============  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Z capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  =============  ============
-rh_tinv_rsr_1    5.76 x 5.04  29.03       493 ps     386 ps    8.46 fF        2.72 fF        172 pW
+rh_tinv_rsr_1    4.80 x 5.04  24.19       401 ps     317 ps    6.80 fF        2.84 fF        172 pW
 sg13g2_einvn_2   4.32 x 3.78  16.33       60 ps      53 ps     4.08 fF        6.00 fF        240 pW
 ===============  ===========  ==========  =========  ========  =============  =============  ============
 
-The tinv takes 1.8 times the kit's area. Its data path has three devices in
+The tinv takes 1.5 times the kit's area. Its data path has three devices in
 series on each side at the _1 widths, where einvn_2 has two at its _2 widths,
-so its A to Z delay into four of its own inputs is about eight times longer.
+so its A to Z delay into four of its own inputs is about seven times longer.
 Its Z capacitance is lower because Z touches one drain on each side, where
-einvn_2 has wider devices. The generator's search ended at 12 sites without
-proving that width least (doc/generator.rst). The cell was drawn again with
-its pin access points kept clear of its own Metal2, and its new wiring
-raised A's capacitance from 6.87 to 8.46 fF and the fanout-of-4 delay, into
-that larger load, from 411 to 493 ps.
+einvn_2 has wider devices. The generator's search ended at 10 sites without
+proving that width least (doc/generator.rst). The cell was drawn at 12 sites
+until the placement steps of doc/generator.rst found 10, which lowered A's
+capacitance from 8.46 to 6.80 fF and the fanout-of-4 delay, into that smaller
+load, from 493 to 401 ps.
 
 The buffer stands beside the kit's sg13g2_buf_1. It is two RSR inverters at
 the inverters' sizes, each with its own mid tie, in 8 sites where two
@@ -223,13 +226,13 @@ second.
 ===============  ===========  ==========  =========  ========  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  ============
-rh_buf_1         3.84 x 5.04  19.35       363 ps     206 ps    6.86 fF        161 pW
+rh_buf_1         3.84 x 5.04  19.35       363 ps     208 ps    6.97 fF        161 pW
 sg13g2_buf_1     1.92 x 3.78  7.26        83 ps      43 ps     2.26 fF        110 pW
 ===============  ===========  ==========  =========  ========  =============  ============
 
-The buffer's input capacitance is that of rh_inv_rsr_1 (6.86 against
-6.78 fF) and its leakage twice the inverter's (161 against 80.6 pW), as two
-copies of the inverter should give. It is 4.4 times slower
+The buffer's input capacitance is close to that of rh_inv_rsr_1 (6.97
+against 7.03 fF) and its leakage twice the inverter's (161 against 80.6 pW),
+as two copies of the inverter should give. It is 4.4 times slower
 than buf_1 and takes 2.7 times its area. The generator did not prove 8 sites
 least. 7 sites stayed undecided within the count, while 5 and 6 sites were
 proved infeasible.

@@ -132,10 +132,10 @@ row of the pending list that stands for it.
    * - The free-column proof was deferred, not saved. After the drop each tried topology had to come back and fail again before its proof ran.
      - medium
      - At the drop, the flips and shares of every placement proved unroutable are tried once with free columns, and each new one after the drop at once.
-     - tc_inv's exploration proves 3 sites infeasible (doc/generator.rst, placement steps), and ``tests/test_search.py::test_placement_count_runs_out`` proves tc_tight infeasible with 8 placements and not with 7.
+     - tc_inv's exploration proves 3 sites infeasible (doc/generator.rst, placement steps), and ``tests/test_search.py::test_placement_count_runs_out`` proves tc_tight infeasible with 4 placements and not with 2.
    * - Windows were kept against the change's own figures: an unroutable placement paid for the window build, two window solves and the whole-cell proof.
      - medium
-     - Every placement is routed on the whole-cell model by assumptions. Windows are left only for the placements that look for a routing without Metal2. The cost of a proved placement against the plan's 2 units is stated.
+     - Every placement is routed on the whole-cell model by assumptions, and a placement that routes is routed again in its windows, where the improvement reaches a bound. The cost of a proved placement against the plan's 2 units is stated. The charge for loading each solved model, under which a proof cost about 10 units, was dropped after it left rh_tinv_rsr_1 without a width.
      - The exploration runs in doc/generator.rst, placement steps and results.
    * - Some decisions rested on runs that did not measure the step: the span row used an earlier hint, the window row one worker, and the hint had no figure.
      - medium

@@ -196,17 +196,15 @@ width, try widths from a lower bound (the longer diffusion row at the plain pitc
 #. When a routing needs Metal2, two more placements of the width are routed in their windows without
    Metal2, and a routing without it replaces the first.
 
-Every build and every solve is charged to the count of its width. A build is charged 5e-5 units for
-each constraint, which is about its Python time on the development machine. A solve is charged its
-deterministic time and 5e-5 units for each constraint of its model, because CP-SAT's deterministic time
-leaves out loading and presolving the model: one routing solve of tc_nand3 took 2 to 5 CPU s against
-0.2 to 0.7 units of deterministic time. With that charge one unit is about one CPU second on the
-development machine (tc_nand3's exploration charged 200 units in 201 s). Each width has a count of its
-own, 20 units and 10 more for each device, so what happens at one width never depends on what the
-narrower widths cost. A width may try one placement for every two units of its count, the cost that
-the plan set for a placement proved unroutable, and the topology literal is held for the first half of
-them, or for the first half of its units if those run out sooner. The counts are constants of
-``rhcells/search.py``, the same on every machine.
+Every build and every solve is charged to the count of its width. A solve is charged its deterministic
+time and a build 5e-5 units for each constraint, which is about its Python time on the development
+machine. CP-SAT's deterministic time leaves out loading and presolving a model, so one unit of a
+routing solve is 5 to 13 CPU s there (one routing solve of tc_nand3 took 2 to 5 CPU s against 0.2 to
+0.7 units). Each width has a count of its own, 20 units and 10 more for each device, so what happens
+at one width never depends on what the narrower widths cost. A width may try one placement for every
+two units of its count, the cost that the plan set for a placement proved unroutable, and the
+topology literal is held for the first half of them, or for the first half of its units if those run
+out sooner. The counts are constants of ``rhcells/search.py``, the same on every machine.
 
 .. list-table::
    :header-rows: 1
@@ -278,8 +276,9 @@ Placement steps
 
 The plan's steps past ten devices were taken in its order and measured on the test cases before the
 next. Every step changes the models of every cell alike. The measurements below are single runs of
-``python -m rhcells.build --explore`` on the code of this landing with the one step changed, under
-``taskset`` on two cores each, and the CPU is the build's process time.
+``python -m rhcells.build --explore`` under ``taskset`` on two cores each, and the CPU is the build's
+process time. Most were made while every solve was also charged 5e-5 units for each constraint of its
+model, to count loading and presolve, which the last row drops.
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +313,8 @@ next. Every step changes the models of every cell alike. The measurements below 
    * - placements from the unit count
      - kept
      - A width may try one placement for every two units. With the load charge, the 6-device gates'
-       counts, not the bound, ended every undecided width (5 to 11 placements).
+       counts, not the bound, ended every undecided width (5 to 11 placements). Without it
+       rh_tinv_rsr_1 tried 21 placements at 9 sites.
    * - topologies first
      - kept
      - On the 6-device gates the count would run out before the share of 20 placements, so the literal
@@ -347,6 +347,12 @@ next. Every step changes the models of every cell alike. The measurements below 
    * - stage order
      - not built
      - Not taken in this landing. No recipe sets it.
+   * - load charge of 5e-5 units for each constraint of a solved model
+     - dropped
+     - It made units track CPU (tc_nand3 charged 200 units in 201 CPU s), but on rh_tinv_rsr_1, whose
+       whole-cell model holds 223,604 constraints, a placement then cost 25 to 45 units, and every
+       width from 9 to 16 sites ended undecided after 3 to 5 placements (2,043 CPU s). Without it the
+       cell routes at 10 sites, two fewer than before this landing.
 
 What the grid costs
 -------------------
@@ -361,195 +367,159 @@ site to it.
 Results
 -------
 
-The exploration below is one run of ``make explore`` with the models and counts that commit 156245e holds,
-restricted to six cores with ``taskset -c 2-7`` on the 8-core development machine, so that up to six
-cells were built at once. CPU is the process time of the cell's build, units are the deterministic
-time charged over every width, and placements count every placement tried, those that looked for a
-routing without Metal2 included.
+The library was explored in one run of ``python -m rhcells.build --explore`` on the code of this
+landing, three cells at a time under ``taskset -c 2-7`` on the 8-core development machine, and
+cells/widths.toml was written from its statuses by ``rhcells.explore``'s summary, as ``make explore``
+does. CPU is the process time of the cell's build, units are those charged over every width, and
+placements count every placement tried, those that looked for a routing without Metal2 included.
+Models give the variables and constraints of the largest of each kind built, and the gap is that of
+the routing kept. A whole-cell routing's objective also counts Metal1 and Metal2 pieces that reach
+no terminal, which the drawing leaves out (``floating_removed`` in the status), so a gap near 100 %
+there says that the improvement ended before it removed them.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - devices
-     - least width routed
-     - narrower widths
-     - restrictions
-     - placements tried
-     - units charged
-     - CPU
-   * - rh_inv_stack_1
-     - 4
-     - 4 sites
-     - none (4 sites is the least that the diffusion rows allow)
-     - none
-     - 1
-     - 3.1
-     - 11 s
-   * - rh_inv_rsr_1
-     - 4
-     - 5 sites
-     - 4 infeasible
-     - none
-     - 6
-     - 20.1
-     - 66 s
-   * - rh_buf_1
-     - 8
-     - 8 sites
-     - 5 and 6 infeasible, 7 undecided (four placements tried, more left)
-     - none
-     - 8
-     - 74.7
-     - 303 s
-   * - rh_tinv_rsr_1
-     - 10
-     - 12 sites
-     - 6 to 8 infeasible, 9 to 11 undecided (four placements tried at each, more left)
-     - none
-     - 16
-     - 309.9
-     - 1,002 s
-
-Only the two inverters are proved least. At 9 to 11 sites the tristate inverter tried four placements
-each, of which nine were proved unroutable and three ended undecided, and every width stopped at its
-bound of four placements with 38 to 42 of its 120 units left. The GDS of every gated cell is byte for
-byte the one that a build of commit 2a3a096, with one count of 300 units for the whole cell, drew on
-the same machine, so the committed LEF did not change.
-
-The build at the recipe widths is what CI runs. Two runs of ``python -m rhcells.build`` at commit
-156245e built the library at its recipe widths, one with two cells at a time under ``taskset -c 0,1``
-and one with one cell at a time under ``taskset -c 2-7``. They gave byte-equal GDS and LEF, the LEF
-equal to the committed views, and ``python -m rhcells.explore --check`` found both equal to the
-exploration.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
      - width
-     - placements tried
-     - units charged
-     - CPU, two cells at a time on 2 cores
-     - CPU, one cell at a time
-   * - rh_inv_stack_1
-     - 4 sites
-     - 1
-     - 3.1
-     - 10.8 s
-     - 11.9 s
-   * - rh_inv_rsr_1
-     - 5 sites
-     - 2
-     - 8.7
-     - 27.9 s
-     - 30.6 s
-   * - rh_buf_1
-     - 8 sites
-     - 2
-     - 16.1
-     - 70.8 s
-     - 59.9 s
-   * - rh_tinv_rsr_1
-     - 12 sites
-     - 4
-     - 63.9
-     - 183.0 s
-     - 186.9 s
-
-In ``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty HOME at commit 65a08ed, the
-generation stage took 191 s against its line of 20 minutes, with 205.7 s of CPU for rh_tinv_rsr_1,
-68.3 s for rh_buf_1, 28.9 s for rh_inv_rsr_1 and 9.2 s for rh_inv_stack_1, and ``make widths`` found
-every cell equal to its exploration. The same stage took 165 s in the run at 156245e. The measurement
-that led to recipe widths, at commit 2a3a096 with the other six cores busy, had given 1,433 s, most of
-it for the tristate inverter's proofs at narrower widths.
-
-The largest models built for each cell were these, with the gap of the routing kept. A gap of 100 %
-means that the routing kept was the first one found, with Metal2, because its improvement ended
-without a bound.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - placement model (variables / constraints)
+     - proved least
+     - narrower widths (placements tried)
+     - restrictions
+     - placements
+     - placement model
      - window model
      - whole-cell model
      - gap
-   * - rh_inv_stack_1
-     - 1,008 / 3,583
-     - 5,810 / 19,218
-     - not built
-     - 26 %
+     - units
+     - CPU
    * - rh_inv_rsr_1
+     - 4
+     - 5 sites
+     - yes
+     - 4 infeasible (4 placements)
+     - none
+     - 5
      - 1,185 / 4,842
-     - 5,493 / 18,419
+     - 5,539 / 18,489
      - 10,000 / 34,714
-     - 19 %
-   * - rh_buf_1
-     - 3,807 / 16,886
-     - 12,988 / 43,194
-     - 22,486 / 82,684
-     - 34 %
-   * - rh_tinv_rsr_1
-     - 8,326 / 35,775
-     - 25,451 / 94,463
-     - 58,293 / 223,604
      - 100 %
+     - 11
+     - 45 s
+   * - rh_inv_stack_1
+     - 4
+     - 4 sites
+     - yes
+     - none
+     - none
+     - 1
+     - 1,008 / 3,583
+     - 5,559 / 18,548
+     - 8,741 / 29,472
+     - 25 %
+     - 6
+     - 21 s
+   * - rh_buf_1
+     - 8
+     - 8 sites
+     - no
+     - 5 infeasible, 6 infeasible (2 placements), 7 unknown (26 placements)
+     - none
+     - 30
+     - 3,807 / 16,886
+     - 11,726 / 39,204
+     - 26,314 / 97,605
+     - 38 %
+     - 130
+     - 740 s
+   * - rh_tinv_rsr_1
+     - 10
+     - 10 sites
+     - no
+     - 6 infeasible, 7 infeasible, 8 infeasible, 9 unknown (21 placements)
+     - chains
+     - 30
+     - 6,826 / 29,029
+     - 20,536 / 72,490
+     - 47,607 / 181,262
+     - 100 %
+     - 192
+     - 1,205 s
 
-The three test cases (tests/cases/tc_nand3, tc_aoi22_inv and tc_logic34) were written for the
-generator and are not library cells. They were explored with the same code and counts in one run of
-``python -m rhcells.explore --cells-dir tests/cases`` under ``taskset -c 2-7``, three cells at once.
+rh_tinv_rsr_1 is two sites narrower than before this landing (12 sites at commit 156245e, in 1,002 CPU
+s). The other three cells kept their widths. Only the two inverters are proved least, as before. The
+exploration took more CPU than at 156245e for rh_buf_1 (740 s against 303 s) and rh_tinv_rsr_1 (1,205
+s against 1,002 s), because a width now tries up to 50 and 60 placements where it tried four.
+
+The test cases below ran one at a time under ``taskset -c 0,1``. tc_nand3 ran on the code of this
+landing. tc_aoi21, tc_oai21 and tc_nor3 ran on the same code with the load charge of the placement
+steps table, which changes the placements tried and the CPU. On the library that charge changed only
+rh_tinv_rsr_1's width, and on tc_nand3 it changed the units and CPU but not the width. The last column
+is the exploration at commit 156245e, where there was one.
 
 .. list-table::
    :header-rows: 1
 
    * - case
      - devices
-     - least width routed
-     - narrower widths
-     - placements tried
-     - largest placement / window / whole-cell model (constraints)
+     - width
+     - narrower widths (placements tried)
+     - placements
+     - units
      - CPU
+     - at 156245e
    * - tc_nand3
      - 6
      - 7 sites
-     - 4 and 5 infeasible, 6 undecided (four placements proved unroutable, more left)
-     - 8
-     - 12,779 / 41,348 / 92,462
-     - 197 s
-   * - tc_aoi22_inv
-     - 10
-     - none up to 16 sites
-     - 6 and 7 infeasible, 8 to 16 each undecided after four placements
-     - 36
-     - 53,915 / 157,292 / 356,401
-     - 2,658 s
-   * - tc_logic34
-     - 34
-     - none up to 48 sites
-     - 14 to 48 each undecided, with no placement found within the placement count
-     - 0
-     - 494,575 / not built / not built
-     - 1,140 s
+     - 4 and 5 infeasible (none and 12), 6 undecided (23)
+     - 38
+     - 116
+     - 715 s
+     - 7 sites, 197 s
+   * - tc_nand3, with the load charge
+     - 6
+     - 7 sites
+     - 4 infeasible, 5 and 6 undecided (11 and 8)
+     - 22
+     - 197
+     - 291 s
+     - 
+   * - tc_aoi21, with the load charge
+     - 6
+     - 8 sites
+     - 4 and 5 infeasible (none and 8), 6 and 7 undecided (7 and 5)
+     - 26
+     - 292
+     - 524 s
+     - not explored
+   * - tc_oai21, with the load charge
+     - 6
+     - 8 sites
+     - 4 and 5 infeasible (none and 8), 6 and 7 undecided (8 and 6)
+     - 26
+     - 276
+     - 432 s
+     - not explored
+   * - tc_nor3, with the load charge
+     - 6
+     - 8 sites
+     - 4 infeasible, 5 to 7 undecided (11, 8 and 6)
+     - 29
+     - 296
+     - 405 s
+     - not explored
 
-With a count for each width, tc_aoi22_inv now reaches every width up to its ``max_sites``, where the
-single count of the last release ran out at 11 sites, but no width routes within four placements. Each
-of its widths spent 84 to 103 of its 120 units, so the four-placement bound ended them, not the
-units. tc_logic34 still finds no placement at any width. Both are the subject of the placement work
-that follows (the plan, Generator, Past ten devices).
+With the load charge, tc_nand3 and tc_nand3_reordered gave the same decisions at every width and
+charged the same units. Without it tc_nand3 proved 5 sites infeasible, which no run had done before,
+but took 715 CPU s, because a width now tries up to 40 placements and a unit of a routing solve costs
+5 to 13 CPU s. The ordinary gates tc_aoi211, tc_oai22, tc_nand4, tc_maj3, tc_mux2 and tc_xor2 were written
+from their functions, each checked once with ngspice operating points at 1.2 V in the typical corner
+for every input combination, by a bench that is not in the repository, but none of them was explored.
+``tests/test_cases.py`` reads every ordinary gate with its recipe.
 
-
-Three things cost the most. First, at the least widths most placements are unroutable, and each one
-takes a window solve, a whole-cell proof and a proof for every column, about 90 s of CPU for the tinv
-in the run of the last release. The whole-cell proofs run with the placement as assumptions,
-which CP-SAT's presolve cannot use, and there they spent about 13 s of CPU for each unit of
-deterministic time. Second, the
-placement model's objective (the summed span) does not see what makes a placement unroutable, which
-is mostly the two gap tracks (2.10 and 2.52 um) that every gate contact and every net going from the
-NMOS to the PMOS row must share. Third, for tc_logic34 the placement model itself finds nothing. With
-the poly band and the column capacity left out it finds a placement at 36 sites at once, and with
-either of them it finds none in 10 units. A column next to a strip in each row leaves only 7 of the 9
-tracks to the nets that cross it, and in schematic order tc_logic34 crosses 7 nets there before its
-strips' own nets are counted, so every feasible order is a narrow one for the solver to find. The
-flip-flop of the plan has about the same number of devices and nets and will meet the same limits.
+The issue's targets are missed. No width of a 6-device gate is proved least, and each took 5 to 12 CPU
+minutes against 2. tc_aoi22_inv was not explored to its end, and tc_logic34, built at 30 sites only,
+found no placement within the placement count of 5 units, nor within 60 (227 CPU s). The steps not
+taken (supply strips, the routing hint and stage order) are the next ones, and the flip-flop needs a
+proved placement to cost a few units on its 1.3-million-constraint whole-cell model, which this
+landing does not reach.

@@ -96,7 +96,6 @@ class PlaceModel(BooleanModel):
         self._capacity()
         self._objective()
         self._hint()
-        self.size = model_size(self.m)
 
     # devices and rows
     def _devices(self):

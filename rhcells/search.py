@@ -31,10 +31,6 @@ ALTERNATIVES = 2
 # Python's model building is charged as deterministic time by the model's size: about a
 # second for 20,000 constraints, as measured when the models were written.
 BUILD_CHARGE = 5e-5
-# CP-SAT's deterministic time leaves out loading and presolving the model, which costs about as
-# much again for every solve. On tc_nand3 one routing solve of a 36,000 to 92,000 constraint model
-# took 2 to 5 CPU s against 0.2 to 0.7 units of deterministic time.
-LOAD_CHARGE = 5e-5
 
 
 def width_count(devices):
@@ -82,14 +78,14 @@ class Ledger:
         self.charged += BUILD_CHARGE * constraints
         return {"variables": variables, "constraints": constraints}
 
-    def solve(self, spent, constraints):
-        """Charges one solve, or the several of one routing, given their counts and the model's size."""
+    def solve(self, spent):
+        """Charges one solve, or the several of one routing, given their counts."""
         if isinstance(spent, dict):
             self.solves += spent["solves"]
-            self.charged += spent["deterministic_time"] + LOAD_CHARGE * constraints * spent["solves"]
+            self.charged += spent["deterministic_time"]
         else:
             self.solves += 1
-            self.charged += spent + LOAD_CHARGE * constraints
+            self.charged += spent
 
     def limits(self, find, improve=None):
         left = max(self.left(), 0.01)
@@ -114,7 +110,7 @@ def route_window(cell, recipe, placement, ledger, counts, attempt, metal2=True):
     window = RouteModel(cell, recipe, placement.sites, placement)
     attempt.update({f"window_{key}": value for key, value in ledger.build(window.m).items()})
     result, solution, spent = window.solve(ledger.limits(counts.route), WORKERS, SEED, metal2=metal2)
-    ledger.solve(spent, window.size[1])
+    ledger.solve(spent)
     attempt.update({"window_status": result, "window_time": spent["deterministic_time"]})
     return result, solution
 
@@ -129,7 +125,7 @@ def route(cell, recipe, placement, whole, ledger, counts, attempt):
         attempt.update({f"whole_{key}": value for key, value in ledger.build(whole.m).items()})
     result, solution, spent = whole.solve(ledger.limits(counts.route), WORKERS, SEED, whole.assumptions(placement),
                                           plain_first=False)
-    ledger.solve(spent, whole.size[1])
+    ledger.solve(spent)
     attempt.update({"whole_status": result, "whole_time": spent["deterministic_time"]})
     return result, solution, whole
 
@@ -138,7 +134,7 @@ def every_column(whole, placement, ledger, counts):
     """Proves the placement's flips and shares unroutable with the columns and band left free, or not."""
     relaxed, _, spent = whole.solve(ledger.limits(counts.whole), WORKERS, SEED,
                                     whole.assumptions(placement, columns=False), plain_first=False)
-    ledger.solve(spent, whole.size[1])
+    ledger.solve(spent)
     return relaxed, spent["deterministic_time"]
 
 
@@ -179,7 +175,7 @@ def without_metal2(place, best, ledger, counts, tried, assumptions):
         if ledger.left() <= 0:
             break
         status, placement, spent = solve_placement(place, ledger.limits(counts.place)[0], assumptions)
-        ledger.solve(spent, place.size[1])
+        ledger.solve(spent)
         if placement is None:
             break
         ledger.placements += 1
@@ -244,7 +240,7 @@ def search_width(cell, recipe, sites, counts):
             continue
         assumptions = [topologies] if held else []
         status, placement, spent = solve_placement(place, ledger.limits(counts.place)[0], assumptions)
-        ledger.solve(spent, place.size[1])
+        ledger.solve(spent)
         if status == "INFEASIBLE" and held and tried:
             held = False
             drop("no new topology left")

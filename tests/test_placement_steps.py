@@ -191,7 +191,7 @@ def fake_route(cost, routes=lambda first, placement: False):
     tried = []
 
     def route(cell, recipe, placement, whole, ledger, counts, attempt):
-        ledger.solve(cost, 0)
+        ledger.solve(cost)
         tried.append(placement)
         if routes(tried[0], placement):
             solution = Solution(placement.sites, "FEASIBLE")
@@ -206,7 +206,7 @@ def fake_every_column(cost):
     """Stands in for the proof with free columns, which never decides."""
 
     def every_column(whole, placement, ledger, counts):
-        ledger.solve(cost, 0)
+        ledger.solve(cost)
         return "UNKNOWN", cost
 
     return every_column

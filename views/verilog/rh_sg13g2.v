@@ -11,7 +11,7 @@ module rh_buf_1 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.3276, 0.3188);
+    (A => X) = (0.3251, 0.3170);
   endspecify
 endmodule
 `endcelldefine
@@ -42,7 +42,7 @@ module rh_inv_rsr_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2412, 0.2055);
+    (A => Y) = (0.2428, 0.2066);
   endspecify
 endmodule
 `endcelldefine
@@ -53,7 +53,7 @@ module rh_inv_stack_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2338, 0.2004);
+    (A => Y) = (0.2316, 0.1988);
   endspecify
 endmodule
 `endcelldefine
@@ -65,8 +65,8 @@ module rh_tinv_rsr_1 (A, EN, Z);
   output Z;
   bufif0 (Z, ~A, ~EN);
   specify
-    (A => Z) = (0.3536, 0.2801);
-    (EN => Z) = (0.3557, 0.1967, 0.0089, 0.3557, 0.1770, 0.1967);
+    (A => Z) = (0.3369, 0.2667);
+    (EN => Z) = (0.3489, 0.1984, 0.0087, 0.3489, 0.1696, 0.1984);
   endspecify
 endmodule
 `endcelldefine
