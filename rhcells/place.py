@@ -366,22 +366,12 @@ class PlaceModel(BooleanModel):
         m = self.m
         m.ClearHints()
         low, high = grid.gate_range(self.columns)
-        for name, (column, flipped) in devices.items():
+        for name, (column, _) in devices.items():
             m.AddHint(self.gate[name], min(max(column, low), high))
-            m.AddHint(self.flip[name], bool(flipped))
             for other, literal in self.at[name].items():
                 m.AddHint(literal, other == column)
-        order = sorted(devices, key=lambda name: devices[name][0])
-        after = {}
-        for kind in ("n", "p"):
-            names = [name for name in order if self.devices[name].kind == kind]
-            after.update(zip(names, names[1:]))
-        shared = {(left, right): contacted for left, right, contacted in shares}
-        for key, literal in self.follows.items():
-            m.AddHint(literal, after.get(key[0]) == key[1])
-        for key, literal in self.share.items():
-            m.AddHint(literal, key in shared)
-            m.AddHint(self.plain[key], key in shared and not shared[key])
+        for literal, value in self.topology(Placement(self.sites, devices, shares)):
+            m.AddHint(literal, value)
 
     # cuts
     def cut(self, placement, columns=True):
