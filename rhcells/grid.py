@@ -124,14 +124,16 @@ def internal_pair(cell, net):
     return count == 2 and all(device.gate != net for device in cell.devices)
 
 
+def signature(device):
+    """A device's type, nets and width, with drain and source in either order."""
+    return device.kind, device.gate, tuple(sorted((device.drain, device.source))), device.width
+
+
 def canonical(cell):
     """The cell with its devices in an order of their nets, so that the schematic's line order does
     not change the models. Devices that differ only in name are interchangeable, so their names
     decide among them."""
-    def key(device):
-        return (device.kind, device.gate, tuple(sorted((device.drain, device.source))), device.width, device.name)
-
-    return replace(cell, devices=sorted(cell.devices, key=key))
+    return replace(cell, devices=sorted(cell.devices, key=lambda device: signature(device) + (device.name,)))
 
 
 def chains(cell):
@@ -156,14 +158,11 @@ def equal_devices(cell, recipe):
         partners.setdefault(left.name, []).append((right.name, "chain"))
         partners.setdefault(right.name, []).append((left.name, "chain"))
 
-    def signature(device):
-        return (device.kind, device.width, device.length, device.gate, tuple(sorted((device.drain, device.source))))
-
     pairs = []
     ordered = sorted(cell.devices, key=lambda device: device.name)
     for index, first in enumerate(ordered):
         for second in ordered[index + 1:]:
-            if signature(first) != signature(second):
+            if signature(first) + (first.length,) != signature(second) + (second.length,):
                 continue
             if partners.get(first.name) or partners.get(second.name):
                 continue

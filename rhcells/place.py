@@ -393,10 +393,9 @@ class PlaceModel(BooleanModel):
 
     def topology(self, placement):
         order = sorted(placement.devices, key=lambda name: placement.devices[name][0])
-        kind = {name: device.kind for name, device in self.devices.items()}
         after = {}
         for row in ("n", "p"):
-            names = [name for name in order if kind[name] == row]
+            names = [name for name in order if self.devices[name].kind == row]
             after.update(zip(names, names[1:]))
         pairs = [(literal, after.get(left) == right) for (left, right), literal in self.follows.items()]
         return pairs + self.assignment(placement, columns=False)

@@ -142,24 +142,20 @@ class RouteModel(BooleanModel):
         return literals
 
     def _windows(self, margin):
+        """Columns that each net may use: all of them, or its terminals' span and a margin."""
         everything = (self.m1_columns.start, self.m1_columns.stop - 1)
         self.window = {net: everything for net in self.nets}
-        if self.placement is not None:
-            self.window = self.windows_of(self.placement, margin)
-
-    def windows_of(self, placement, margin=WINDOW_MARGIN):
-        """Columns that each net may use on a placement: its terminals' span and a margin."""
-        everything = (self.m1_columns.start, self.m1_columns.stop - 1)
+        if self.placement is None:
+            return
         spans = {}
         for device in self.cell.devices:
-            gate, flipped = placement.devices[device.name]
+            gate, flipped = self.placement.devices[device.name]
             spans.setdefault(device.gate, []).extend([gate, gate + 1])
             spans.setdefault(grid.side_net(device, "left", flipped), []).append(gate - 3)
             spans.setdefault(grid.side_net(device, "right", flipped), []).append(gate + 4)
-        window = {}
         for net in self.nets:
             if net not in spans:
-                window[net] = (1, 0)
+                self.window[net] = (1, 0)
                 continue
             low = max(everything[0], min(spans[net]) - margin)
             high = min(everything[1], max(spans[net]) + margin)
@@ -169,8 +165,7 @@ class RouteModel(BooleanModel):
                        for track in self.track_columns) >= 2:
                     break
                 low, high = max(everything[0], low - 1), min(everything[1], high + 1)
-            window[net] = (low, high)
-        return window
+            self.window[net] = (low, high)
 
     def nets_at(self, column):
         return [net for net in self.nets if self.window[net][0] <= column <= self.window[net][1]]

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from . import grid
-from .place import PlaceModel, hint_from, model_size, run_solver
+from .place import PlaceModel, model_size, run_solver
 from .route import RouteModel, Solution
 
 # solver counts, the same on every machine; every limit is CP-SAT deterministic time
