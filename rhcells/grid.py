@@ -88,14 +88,6 @@ def device_rows(device):
     return tuple(ROWS.index(row) for row in rows)
 
 
-def supply_path_rows(device, net):
-    """Rows of a supply strip and its straight path along its column to the rail."""
-    rows = device_rows(device)
-    if net == "VDD":
-        return tuple(range(rows[0], len(ROWS)))
-    return tuple(range(0, rows[-1] + 1))
-
-
 def check_devices(cell):
     """Stops on any device that the template cannot draw, naming it."""
     for device in cell.devices:

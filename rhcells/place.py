@@ -256,7 +256,6 @@ class PlaceModel(BooleanModel):
         """Literals for a contact strip of a net at a column, and terminal positions in band steps."""
         self.strip = {}        # (column, net, kind) -> [literals]
         self.strip_rows = {}   # (column, net, kind) -> fewest rows of a strip there
-        self.path_rows = {}    # (column, net, kind) -> rows that a supply strip's path to its rail surely takes
         self.position = {}     # net -> linear expressions of its terminals, in band steps
         for device in self.cell.devices:
             name = device.name
@@ -272,9 +271,6 @@ class PlaceModel(BooleanModel):
                         key = (column + offset, net, device.kind)
                         self.strip.setdefault(key, []).append(here)
                         self.strip_rows[key] = min(rows, self.strip_rows.get(key, rows))
-                        if net in SUPPLIES:
-                            path = set(grid.supply_path_rows(device, net))
-                            self.path_rows[key] = self.path_rows.get(key, path) & path
             gate = self.gate[name]
             self.position.setdefault(device.gate, []).append(2 * gate + 1)
             self.position.setdefault(device.source, []).append(2 * gate - 6 + 14 * flip)
@@ -330,25 +326,11 @@ class PlaceModel(BooleanModel):
                     carried = [self.occ[h][net]] if h in self.occ and net in self.occ[h] else []
                     m.AddBoolOr([left_of[h].Not(), right_of[h].Not()] + carried)
 
-        # Supply strips run straight along their own column to the rail, so every row of that path is
-        # lost to other nets for M1_REACH columns on either side.
-        taken = {}
-        for key, literal in present.items():
-            for near in range(key[0] - grid.M1_REACH, key[0] + grid.M1_REACH + 1):
-                for row in self.path_rows.get(key, ()):
-                    taken.setdefault((near, row), []).append(literal)
-        if self.path_rows:
-            self.restrictions.append("straight supply strips")
-        self.paths_at = {}
-        self.any_cache = {}
-
         for column in self.m1_columns:
             nets_here = sum(need[(column, net)] for net in signal)
             strips_here = [(self.strip_rows[key] - 1) * literal for key, literal in present.items()
                            if key[0] == column and key[1] in signal]
-            paths_here = [self.any_of(taken[(column, row)]) for row in range(rows) if (column, row) in taken]
-            self.paths_at[column] = paths_here
-            m.Add(nets_here + sum(strips_here) + sum(paths_here) <= rows)
+            m.Add(nets_here + sum(strips_here) <= rows)
             blocked = []
             for kind in ("n", "p"):
                 near = [literal for (other, net, strip_kind), literal in present.items()
@@ -359,13 +341,6 @@ class PlaceModel(BooleanModel):
                     blocked.append((fewest - 1) * self.or_of(near))
             if blocked:
                 m.Add(nets_here + sum(blocked) <= rows)
-
-    def any_of(self, literals):
-        """One OR for each set of literals, because the rows of one supply path share theirs."""
-        key = tuple(sorted(literal.Index() for literal in literals))
-        if key not in self.any_cache:
-            self.any_cache[key] = self.or_of(literals)
-        return self.any_cache[key]
 
     def _objective(self):
         m = self.m

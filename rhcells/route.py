@@ -431,8 +431,6 @@ class RouteModel(BooleanModel):
                         here = self.and_of([at, flip, contacted], f"dc_{device.name}_{side}_{flipped}_{column}")
                         needed = [self.use.get((spot, row), {}).get(net) for row in rows]
                         needed += [self.v_edge.get((spot, row, net)) for row in rows[:-1]]
-                        if net in SUPPLIES:
-                            needed += self.supply_path(spot, rows, net)
                         if any(literal is None for literal in needed):
                             m.Add(here == 0)
                             continue
@@ -457,12 +455,6 @@ class RouteModel(BooleanModel):
                 flip = self.flip[left] if flipped else self.flip[left].Not()
                 joined = self.and_of([share, flip], f"join_{left}_{right}_{flipped}")
                 self.edges[net].append((self.terminal_node[(left, "right")], self.terminal_node[(right, "left")], joined))
-
-    def supply_path(self, column, rows, net):
-        """A supply strip runs straight along its own column to its rail."""
-        top = len(ROWS) - 1
-        span = range(rows[-1], top) if net == "VDD" else range(0, rows[0])
-        return [self.v_edge.get((column, row, net)) for row in span] + [self.rail_edge.get((column, net))]
 
     def _single_contact_area(self, here, column, row, net):
         """A strip with one Cont needs a wire to the next track or a run along its own (M1.d)."""

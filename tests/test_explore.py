@@ -24,7 +24,7 @@ def test_exploration_writes_the_table(explored):
     assert row["least_routed"] == 4
     assert row["narrower_proved_infeasible"] is True
     assert row["narrower"] == "3 INFEASIBLE"
-    assert row["restrictions"] == ["straight supply strips"]
+    assert row["restrictions"] == []
     assert row["gds"] == explore.file_digest(explored.out / "gds" / "tc_inv.gds")
 
 

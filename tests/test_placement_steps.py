@@ -8,7 +8,7 @@ from ortools.sat.python import cp_model
 
 from rhcells import grid, hint, search
 from rhcells.place import Placement, PlaceModel
-from rhcells.route import RouteModel, Solution
+from rhcells.route import Solution
 from rhcells.schematic import Cell, Device, Recipe, read_recipe, read_schematic
 
 CASES = Path(__file__).parent / "cases"
@@ -71,7 +71,7 @@ def test_chained_devices_share_their_node_in_either_line_order(order):
     # the two devices apart, with no share, breaks the chain
     apart = with_fixed(place, [(place.share[("XA", "XB")], 0), (place.share[("XB", "XA")], 0)])
 
-    assert place.restrictions == ["chains", "straight supply strips"]
+    assert place.restrictions == ["chains"]
     assert solve(apart)[1] == "INFEASIBLE"
     assert solve(with_fixed(place, []))[1] in SOLVED
 
@@ -157,118 +157,6 @@ def test_hint_that_breaks_a_constraint_still_gives_a_placement():
     assert solve(with_fixed(place, place.assignment(placement)))[1] in SOLVED
 
 
-# supply strips
-
-def pmos(name, drain, gate, source, width=740):
-    return Device(name, "p", drain, gate, source, "VDD", width, 130)
-
-
-@pytest.mark.parametrize("device, net, rows", [
-    (pmos("XP", "Y", "A", "VDD"), "VDD", (5, 6, 7, 8)),
-    (pmos("XP", "Y", "A", "VDD", 300), "VDD", (5, 6, 7, 8)),
-    (nmos("XN", "Y", "A", "VSS"), "VSS", (0, 1, 2)),
-    (nmos("XN", "Y", "A", "VDD", 400), "VDD", (2, 3, 4, 5, 6, 7, 8)),
-], ids=["wide p", "narrow p", "n", "n tied high"])
-def test_supply_path_runs_from_the_strip_to_its_rail(device, net, rows):
-    assert grid.supply_path_rows(device, net) == rows
-
-
-def rows_taken(place, column, placement):
-    """Rows that supply paths take from other nets at a column, for one fixed placement."""
-    model = with_fixed(place, place.assignment(placement))
-    total = model.NewIntVar(0, len(grid.ROWS), "")
-    model.Add(total == sum(place.paths_at[column]))
-    solver, status = solve(model)
-    assert status in SOLVED
-    return solver.Value(total)
-
-
-def test_supply_path_takes_rows_just_within_m1_reach():
-    cell = Cell("tc_pull_up", ["A", "Y", "VDD", "VSS"], [pmos("XP", "Y", "A", "VDD")])
-    place = PlaceModel(cell, Recipe("tc_pull_up", ["A"], ["Y"]), 4)
-    gate = grid.gate_range(place.columns)[1]
-    strip = gate - 3
-    placement = Placement(4, {"XP": (gate, False)})
-
-    assert "straight supply strips" in place.restrictions
-    assert rows_taken(place, strip, placement) == 4
-    assert rows_taken(place, strip - grid.M1_REACH, placement) == 4
-    assert rows_taken(place, strip - grid.M1_REACH - 1, placement) == 0
-
-
-@pytest.mark.parametrize("order", [("XN1", "XN2"), ("XN2", "XN1")])
-def test_supply_path_counts_the_shorter_of_two_strips_at_one_spot(order):
-    # either device may put its VDD strip at the spot, so only the rows that both paths take are counted
-    devices = {"XN1": nmos("XN1", "Y", "A", "VDD", 400), "XN2": nmos("XN2", "Z", "B", "VDD", 740)}
-    cell = Cell("tc_tied_high", ["A", "B", "Y", "Z", "VDD", "VSS"], [devices[name] for name in order])
-    place = PlaceModel(grid.canonical(cell), Recipe("tc_tied_high", ["A", "B"], ["Y", "Z"]), 8)
-    low = grid.gate_range(place.columns)[0]
-    placement = Placement(8, {"XN1": (low + 20, False), "XN2": (low, True)})
-
-    assert place.path_rows[(low + 4, "VDD", "n")] == set(range(2, 9))
-    assert rows_taken(place, low + 4, placement) == 7
-
-
-def test_routed_supply_strips_run_straight_to_their_rails(built):
-    from rhcells.build import solution_from_json
-
-    checked = 0
-    for path in sorted((built.out / "gds").glob("*.solution.json")):
-        solution = solution_from_json(path.read_text())
-        vertical = {(column, row) for column, row, net in solution.vertical if net in ("VDD", "VSS")}
-        rails = {(column, net) for column, net in solution.rail_edges}
-        for kind, column, net, rows in solution.contacts:
-            if net not in ("VDD", "VSS"):
-                continue
-            span = range(rows[-1], len(grid.ROWS) - 1) if net == "VDD" else range(0, rows[0])
-            assert all((column, row) in vertical for row in span), (path.name, column, net)
-            assert (column, net) in rails, (path.name, column, net)
-            checked += 1
-    assert checked >= len(SESSION_SOLVED)
-
-
-MIX_AT_FOUR = Placement(4, {"XMN1": (8, False), "XMN2": (12, False), "XMP1": (8, False), "XMP2": (15, False)},
-                        [("XMN1", "XMN2", False), ("XMP1", "XMP2", True)])
-
-
-def test_strip_that_would_have_to_jog_does_not_route(builder, tmp_path):
-    # At commit 812030b this placement of tc_mix routed only with its left VDD strip running along
-    # Metal1 row 7 to a rail edge at column 17, under A's pin access on row 8.
-    cell, recipe = load("tc_mix")
-    model = RouteModel(cell, recipe, 4, MIX_AT_FOUR, margin=24)
-    assert model.solve((20.0, 1.0), 1, 1)[0] == "INFEASIBLE"
-
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    (cells / "tc_mix.spice").write_text((CASES / "tc_mix.spice").read_text())
-    (cells / "tc_mix.toml").write_text((CASES / "tc_mix.toml").read_text() + "sites = 4\n")
-    result = builder(tmp_path / "out", ["tc_mix"], cells_dir=cells)
-    from rhcells.build import read_status
-    status = read_status(tmp_path / "out" / "gds" / "tc_mix.status")
-
-    assert status["status"] not in SOLVED
-    assert status["restrictions"] == ["chains", "straight supply strips"]
-    assert "the recipe is out of date" in status["note"]
-    assert "tc_mix" in result.stdout
-
-
-SESSION_SOLVED = ("tc_inv", "tc_stack", "tc_narrow", "tc_one_contact")
-
-
-@pytest.mark.parametrize("name", SESSION_SOLVED)
-def test_placement_model_allows_every_routed_placement(built, name):
-    from rhcells.build import read_status, solution_from_json
-
-    cell, recipe = load(name)
-    solution = solution_from_json((built.out / "gds" / f"{name}.solution.json").read_text())
-    status = read_status(built.out / "gds" / f"{name}.status")
-    place = PlaceModel(grid.canonical(cell), recipe, solution.sites)
-    placement = Placement(solution.sites, solution.devices, [tuple(share) for share in solution.shares])
-
-    assert "straight supply strips" in status["restrictions"]
-    assert solve(with_fixed(place, place.assignment(placement)))[1] in SOLVED
-
-
 # line order
 
 def stripped(model):
@@ -336,7 +224,7 @@ def test_column_variant_comes_back_after_the_share(monkeypatch, cost, dropped_be
     cell, recipe = load("tc_break")
     monkeypatch.setattr(search, "route", fake_route(cost, column_variant))
     monkeypatch.setattr(search, "every_column", fake_every_column(cost))
-    solution, width, tried = search.search_width(cell, recipe, 6, search.Counts(place=0.5, alternatives=0))
+    solution, width, tried = search.search_width(cell, recipe, 6, search.Counts(place=0.1, alternatives=0))
 
     assert width["topology_share"] == 15
     dropped = int(width["topologies_dropped"].split()[1])
@@ -354,7 +242,7 @@ def test_cheaper_proofs_buy_more_placements(monkeypatch):
     for cost in (10.0, 4.0, 1.0):
         monkeypatch.setattr(search, "route", fake_route(cost))
         monkeypatch.setattr(search, "every_column", fake_every_column(cost))
-        _, width, tried = search.search_width(cell, recipe, 6, search.Counts(place=0.5, alternatives=0))
+        _, width, tried = search.search_width(cell, recipe, 6, search.Counts(place=0.1, alternatives=0))
         assert width["status"] == "UNKNOWN"
         counts.append(len(tried))
 

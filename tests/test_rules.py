@@ -17,9 +17,7 @@ from rhcells.schematic import read_recipe, read_schematic
 CASES = Path(__file__).parent / "cases"
 SOLVED = ("OPTIMAL", "FEASIBLE")
 
-# tc_mix at five sites, with a plain NMOS share at 4 columns and a contacted PMOS share at 7. At four
-# sites the VDD strip on the left would have to jog to route (tests/test_placement_steps.py).
-MIX_SITES = 5
+# tc_mix at four sites, with a plain NMOS share at 4 columns and a contacted PMOS share at 7
 PLACEMENT = {"XMN1": 8, "XMN2": 12, "XMP1": 8, "XMP2": 15}
 SHARES = [("XMN1", "XMN2", False), ("XMP1", "XMP2", True)]
 
@@ -36,18 +34,18 @@ def load(name):
 
 
 def mix_placement():
-    return Placement(MIX_SITES, {name: (column, False) for name, column in PLACEMENT.items()}, list(SHARES))
+    return Placement(4, {name: (column, False) for name, column in PLACEMENT.items()}, list(SHARES))
 
 
 @pytest.fixture(scope="module")
 def mix():
     """The routing model of tc_mix on its fixed placement, over the whole cell."""
-    return RouteModel(*load("tc_mix"), MIX_SITES, mix_placement(), margin=24)
+    return RouteModel(*load("tc_mix"), 4, mix_placement(), margin=24)
 
 
 @pytest.fixture(scope="module")
 def mix_place():
-    return PlaceModel(*load("tc_mix"), MIX_SITES)
+    return PlaceModel(*load("tc_mix"), 4)
 
 
 def outcome(model, fixed):
@@ -126,7 +124,7 @@ def test_contact_to_gate(mix_place, placement_outcome):
 
 # Metal1 spacing, on the lowest track at a column where the pins keep their access points
 
-METAL1_BASE = (21, 0)
+METAL1_BASE = (9, 0)
 
 
 @pytest.mark.parametrize("left, right", [("A", "Y"), ("Y", "A")])
@@ -208,7 +206,7 @@ def test_via_landings_stay_inside_the_cell(mix):
         if x - reach >= side_space and x + reach <= mix.width - side_space:
             fits.add(column)
 
-    assert fits == {9, 15, 21}
+    assert fits == {9, 15}
     assert {column for column, _, _ in mix.via} == fits
     for column, row, _ in mix.via:
         assert all((column + offset, row) in mix.use for offset in range(-LANDING_HALF, LANDING_HALF + 1))

@@ -19,8 +19,8 @@ def load(name):
 
 
 def break_placement(right):
-    """tc_break at six sites: the left inverter unflipped, the right one flipped with its gates at the given column."""
-    devices = {"XMN1": (8, False), "XMP1": (8, False), "XMN2": (right, True), "XMP2": (right, True)}
+    """tc_break at six sites: both inverters unflipped, the right one's gates at the given column."""
+    devices = {"XMN1": (8, False), "XMP1": (8, False), "XMN2": (right, False), "XMP2": (right, False)}
     return Placement(6, devices, [])
 
 
@@ -51,8 +51,8 @@ def whole_status(whole, assumptions):
 
 
 def test_moved_break_routes_where_the_first_does_not(break_whole):
-    # the right inverter one column further left leaves the two drains' strips too close to route
-    first, moved = break_placement(23), break_placement(24)
+    # the right inverter one column further right leaves a column too crowded to route
+    first, moved = break_placement(24), break_placement(23)
     assert whole_status(break_whole, break_whole.assumptions(first)) == "INFEASIBLE"
     assert whole_status(break_whole, break_whole.assumptions(moved)) in SOLVED
 
@@ -76,7 +76,7 @@ def test_cut_on_flips_and_shares_takes_every_column():
     place.cut(break_placement(24), columns=False)
     assert feasible(place, break_placement(23)) == "INFEASIBLE"
     flipped = break_placement(23)
-    flipped.devices["XMN2"] = (23, False)
+    flipped.devices["XMN2"] = (23, True)
     assert feasible(place, flipped) in SOLVED
 
 
@@ -137,7 +137,7 @@ def test_recipe_width_is_the_only_width_searched(built):
     assert [width["sites"] for width in status["width"]] == [4]
     assert status["least_width_proved"] is False
     assert status["note"] == "narrower widths were not searched in this build"
-    assert status["restrictions"] == ["straight supply strips"]
+    assert status["restrictions"] == []
 
 
 @pytest.mark.parametrize("devices, count", [(2, 40.0), (10, 120.0), (34, 360.0)])
@@ -197,10 +197,11 @@ def crossing_cell(count):
     return Cell("tc_crossing", ["G", "VDD", "VSS"], devices)
 
 
-@pytest.mark.parametrize("count, expected", [(6, "FEASIBLE"), (7, "INFEASIBLE"), (7, "FEASIBLE without capacity")])
+@pytest.mark.parametrize("count, expected", [(8, "FEASIBLE"), (9, "INFEASIBLE"), (9, "FEASIBLE without capacity")])
 def test_capacity_counts_nets_across_a_column(monkeypatch, count, expected):
-    # Every net crosses the VSS strip of the first right device. Its straight path to the rail closes
-    # three of the 9 tracks there, so 6 nets fit and 7 do not. G crosses on its poly strap.
+    # Every net crosses the columns just right of the last left strip (net n<count>). That strip's two
+    # Metal1 rows are closed there to the other nets, which leaves them 7 of the 9 tracks, so 8 nets
+    # fit and 9 do not. G crosses on its poly strap.
     from rhcells.schematic import Recipe
 
     cell = crossing_cell(count)
