@@ -321,8 +321,15 @@ model, to count loading and presolve, which the last row drops.
        is also dropped when half of the units are spent. ``tests/test_placement_steps.py`` covers the
        return of the column variants both ways.
    * - supply strips
-     - not built
-     - Not taken in this landing.
+     - dropped
+     - Every supply strip was drawn straight along its column to its rail, and the column capacity
+       closed the rows of that path to other nets for 4 columns on either side, so that a VDD strip
+       leaves a crossing net only the rows below the P diffusion. Explored on commit 266ff6c,
+       tc_nand3 routed at no width from 6 to 12 sites (151 placements, 572 units, 3,691 CPU s), where
+       it routes at 7 without the restriction. At 7 sites alone its count ran out after 20 placements
+       proved unroutable and 19 free-column proofs that ended undecided. The routing of tc_mix at 4
+       sites needs its left VDD strip to jog along a Metal1 row to a rail edge 12 columns away. Commit
+       aa10c5e reverts the step.
    * - chains
      - kept, changed
      - With the chained diffusion left uncontacted, as the plan had it, tc_nand3 has no placement at
@@ -342,8 +349,17 @@ model, to count loading and presolve, which the last row drops.
        poly spacing (Gat.b with 3 steps of poly either side of a contact), more than the 5 of Cnt.b.
        ``tests/test_placement_steps.py`` places spots of two nets 5, 6 and 7 columns apart.
    * - routing hint
-     - not built
-     - Not taken in this landing.
+     - dropped
+     - A greedy router on the routing model's own grid (nets one at a time, fewest free nodes first,
+       each as a tree of shortest paths with the M1.b halo of every routed net blocked, supplies
+       straight to their rails) gave the routing model's hint for the first routing of every
+       placement. Explored on the same code with and without it, tc_nand3 gave 7 sites, 37 against 38
+       placements, 116 units either way and 708 against 721 CPU s, and tc_aoi21 8 sites, 54
+       placements, 197 against 196 units and 1,249 against 1,243 CPU s. The greedy completed none of
+       the 91 placements of the two gates, because its gate contacts land beside their gates and fence
+       off the gap rows, where the model moves them along the strap. A complete hint would save little
+       anyway: the free-column proofs charged 74 of tc_nand3's 116 units and 107 of tc_aoi21's 196,
+       and a routable placement's first routing 1 to 3 units once a width. Not merged.
    * - stage order
      - not built
      - Not taken in this landing. No recipe sets it.

@@ -215,7 +215,7 @@ def search_width(cell, recipe, sites, counts):
     def every_column_proofs():
         """Tries every column of each unroutable topology's flips and shares at once."""
         for key, (placement, attempt) in unroutable.items():
-            if key in columns_tried:
+            if key in columns_tried or "every_column_stopped" in width:
                 continue
             if ledger.left() <= 0:
                 break
@@ -225,6 +225,10 @@ def search_width(cell, recipe, sites, counts):
             if status == "INFEASIBLE":
                 place.cut(placement, columns=False)
                 attempt["result"] = "cut with its flips and shares, unroutable at any column"
+            elif status not in ("OPTIMAL", "FEASIBLE"):
+                # The proofs of one width are alike in size, so after one ends undecided the rest of
+                # them would too, and their units buy more placements instead.
+                width["every_column_stopped"] = f"after placement {attempt['index']} ended {status}"
 
     def drop(reason):
         width["topologies_dropped"] = f"after {len(tried)} placements, {reason}"

@@ -250,6 +250,33 @@ def test_cheaper_proofs_buy_more_placements(monkeypatch):
     assert counts[0] < counts[1] < counts[2] == 30
 
 
+@pytest.mark.parametrize("statuses, proofs", [
+    (["UNKNOWN"], 1),
+    (["INFEASIBLE", "UNKNOWN"], 2),
+    (["FEASIBLE"], None),
+], ids=["first undecided", "second undecided", "never undecided"])
+def test_free_column_proofs_stop_at_the_first_undecided(monkeypatch, statuses, proofs):
+    cell, recipe = load("tc_break")
+    calls = []
+
+    def every_column(whole, placement, ledger, counts):
+        ledger.solve(0.1)
+        calls.append(placement)
+        return statuses[min(len(calls), len(statuses)) - 1], 0.1
+
+    monkeypatch.setattr(search, "route", fake_route(0.1))
+    monkeypatch.setattr(search, "every_column", every_column)
+    _, width, tried = search.search_width(cell, recipe, 6, search.Counts(place=0.5, alternatives=0))
+
+    if proofs is None:
+        assert len(calls) > 2
+        assert "every_column_stopped" not in width
+    else:
+        assert len(calls) == proofs
+        assert width["every_column_stopped"].endswith(f"ended {statuses[-1]}")
+        assert len(tried) > proofs
+
+
 def test_placement_bound_follows_the_count():
     assert search.placement_bound(search.width_count(4)) == 30
     assert search.topology_share(30) == 15
