@@ -119,8 +119,8 @@ row of the pending list that stands for it.
      - No test is owed, because the row is not in the plan. The run is the measurement stated with the finding, made on the models of commit 2a3a096, which this project has not run again.
    * - The first rows that replaced the core cut assumed what the routing model does not hold. The whole-cell model takes placement constraints only through assumptions, so it accepted placements that break the row order, pitch and pair distance, and a supply strip may reach its rail by a jog while a signal passes over it on Metal2.
      - high
-     - Joint placement and routing first is dropped. Straight supply strips become a named restriction of the status, kept only if the test cases measure better with it.
-     - Comes with the supply-strip step, which is not built yet: the other placement steps landed first, and the status names no supply-strip restriction until it does. A unit case where a strip would have to jog must then fail under the restriction with the restriction named in its status, and every placement that the restricted whole-cell model routes for the test cases must still be allowed by the placement model. Joint placement and routing is not in the code.
+     - Joint placement and routing first is dropped. Straight supply strips were built as a named restriction and dropped, because the test cases measured worse with it: tc_nand3 routed at no width from 6 to 12 sites (doc/generator.rst, placement steps).
+     - Commit 266ff6c carried the step with its cases: tc_mix at 4 sites, whose routing needs its VDD strip to jog, failed with ``straight supply strips`` in its status, and the placement model allowed every placement that the restricted router had routed for the session's test cells. Its exploration runs are in doc/generator.rst. Commit aa10c5e reverts the step and its cases together, and neither restriction nor joint placement and routing is in the code.
    * - Topologies first never returned to column variants, and cheap proofs bought no placements. With the assumption held to the end of a width and four placements a width, the column variants of tried topologies (finding 9's repair among them) were never tried, and the four-placement bound, not the units, ended each width of the measured gate.
      - high
      - The topology cut follows every failed routing, proved or undecided, holds for a fixed share of a width's placements and is then dropped, and the placements a width may try follow from its unit count.

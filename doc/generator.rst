@@ -190,7 +190,9 @@ width, try widths from a lower bound (the longer diffusion row at the plain pitc
 #. When the literal is dropped, the flips and shares of each placement proved unroutable are tried
    once more on the whole-cell model with the columns and band left free. If that is infeasible too,
    no column assignment of them can route, and the cut takes all of them. After the drop every new
-   unroutable set of flips and shares gets the same proof at once.
+   unroutable set of flips and shares gets the same proof at once. The first of these proofs that
+   ends undecided stops them for the width, because the others are of the same size, and the units
+   go to further placements.
 #. A placement whose routing is undecided is cut in the same two ways, and the status then records
    that the width is not proved least.
 #. When a routing needs Metal2, two more placements of the width are routed in their windows without
@@ -309,7 +311,11 @@ model, to count loading and presolve, which the last row drops.
      - kept
      - It runs once for each unroutable set of flips and shares when the topology literal is dropped,
        and at once for each new one after that. Without it tc_inv tried 20 placements at 3 sites and
-       ended undecided. With it, 3 sites is proved infeasible after 8.
+       ended undecided. With it, 3 sites is proved infeasible after 8. On the 6-device gates 19 of 20
+       such proofs at a width ended undecided at their 3 units, and they charged 74 of tc_nand3's 116
+       units and 107 of tc_aoi21's 196. Since commit be44cc1 the first undecided proof stops them for
+       the width. tc_nand3 then tried 55 placements in 69 units and 463 CPU s, against 38 in 116 units
+       and 721 s, and still routed at 7 sites with 5 proved infeasible.
    * - placements from the unit count
      - kept
      - A width may try one placement for every two units. With the load charge, the 6-device gates'

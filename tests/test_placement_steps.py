@@ -266,7 +266,8 @@ def test_free_column_proofs_stop_at_the_first_undecided(monkeypatch, statuses, p
 
     monkeypatch.setattr(search, "route", fake_route(0.1))
     monkeypatch.setattr(search, "every_column", every_column)
-    _, width, tried = search.search_width(cell, recipe, 6, search.Counts(place=0.5, alternatives=0))
+    counts = search.Counts(place=0.5, alternatives=0, placements=8)
+    _, width, tried = search.search_width(cell, recipe, 6, counts)
 
     if proofs is None:
         assert len(calls) > 2
