@@ -143,7 +143,7 @@ row of the pending list that stands for it.
      - doc/generator.rst, placement steps, names each run.
    * - The central flip-flop has no demonstrated path. By the plan's figures its whole-cell model holds about 1.3 million constraints, so a width of 360 units buys a few proved placements, and supply strips, the routing hint and stage order are not built.
      - high
-     - Stated as not met in doc/generator.rst. The flip-flop stays in the pending list until it is drawn, and the remaining steps come before it.
+     - Stated as not met in doc/generator.rst. Supply strips, the routing hint and stage order were then built, measured and dropped, and tc_logic34 still finds no placement within its count, so the path is still not shown. The flip-flop stays in the pending list until it is drawn.
      - Pending row ``unbuilt:cell:rh_dff_rsrld_1``. tc_logic34 stands for it in the generator's test cases.
    * - Chain contacts can differ between study twins: the node between MN2 and MN3 of the RSR and stacked tristate inverters may be plain in one and contacted in the other.
      - medium

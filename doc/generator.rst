@@ -367,8 +367,16 @@ model, to count loading and presolve, which the last row drops.
        anyway: the free-column proofs charged 74 of tc_nand3's 116 units and 107 of tc_aoi21's 196,
        and a routable placement's first routing 1 to 3 units once a width. Not merged.
    * - stage order
-     - not built
-     - Not taken in this landing. No recipe sets it.
+     - dropped
+     - Built as a recipe setting (``stage_order = true``), which bounds each stage's gate columns
+       by the next stage's and keeps stages two apart from overlapping, and which the exploration set
+       for a cell that routed no width without it. Built at 30, 34 and 38 sites, tc_logic34 found no
+       placement within the placement count of 5 units with or without it (27.6 to 35.6 CPU s each).
+       The 30-site placement model alone, given 60 units, found a placement with it after about 100
+       CPU s and none without it in 291 s, and that placement was not routed. tc_aoi22_inv with stage
+       order routed no width from 6 to 16 sites in 6,832 CPU s (135 placements). These runs were made
+       on 812030b's models with the setting added, which left the models of every cell without it
+       unchanged. No cell routed with it, so it was not merged.
    * - load charge of 5e-5 units for each constraint of a solved model
      - dropped
      - It made units track CPU (tc_nand3 charged 200 units in 201 CPU s), but on rh_tinv_rsr_1, whose
