@@ -311,11 +311,14 @@ model, to count loading and presolve, which the last row drops.
      - kept
      - It runs once for each unroutable set of flips and shares when the topology literal is dropped,
        and at once for each new one after that. Without it tc_inv tried 20 placements at 3 sites and
-       ended undecided. With it, 3 sites is proved infeasible after 8. On the 6-device gates 19 of 20
-       such proofs at a width ended undecided at their 3 units, and they charged 74 of tc_nand3's 116
-       units and 107 of tc_aoi21's 196. Since commit be44cc1 the first undecided proof stops them for
-       the width. tc_nand3 then tried 55 placements in 69 units and 463 CPU s, against 38 in 116 units
-       and 721 s, and still routed at 7 sites with 5 proved infeasible.
+       ended undecided. With it, 3 sites is proved infeasible after 8. In the explorations of tc_nand3
+       and tc_aoi21 on 812030b, every such proof at 5 sites was infeasible (12 and 8), and every one at
+       the wider widths that did not route ended undecided at its 3 units (20 and 34). The proofs
+       charged 74 of tc_nand3's 116 units and 107 of tc_aoi21's 196. Since commit be44cc1 the first
+       undecided proof stops them for the width. tc_nand3 then tried 55 placements in 69 units and 463
+       CPU s, against 38 in 116 units and 721 s, and still routed at 7 sites with 5 proved infeasible.
+       tc_aoi21 routed at 7 sites instead of 8, with 82 placements in 114 units and 817 CPU s against
+       54 in 196 units and 1,243 s.
    * - placements from the unit count
      - kept
      - A width may try one placement for every two units. With the load charge, the 6-device gates'
