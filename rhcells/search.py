@@ -215,9 +215,9 @@ def search_width(cell, recipe, sites, counts):
     def every_column_proofs():
         """Tries every column of each unroutable topology's flips and shares at once."""
         for key, (placement, attempt) in unroutable.items():
-            if key in columns_tried or "every_column_stopped" in width:
+            if key in columns_tried:
                 continue
-            if ledger.left() <= 0:
+            if ledger.left() <= 0 or "every_column_stopped" in width:
                 break
             status, spent = every_column(whole, placement, ledger, counts)
             attempt.update({"every_column_status": status, "every_column_time": spent})
