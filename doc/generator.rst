@@ -400,15 +400,21 @@ site to it.
 Results
 -------
 
-The library was explored in one run of ``python -m rhcells.build --explore`` on the code of this
-landing, three cells at a time under ``taskset -c 2-7`` on the 8-core development machine, and
-cells/widths.toml was written from its statuses by ``rhcells.explore``'s summary, as ``make explore``
-does. CPU is the process time of the cell's build, units are those charged over every width, and
-placements count every placement tried, those that looked for a routing without Metal2 included.
-Models give the variables and constraints of the largest of each kind built, and the gap is that of
-the routing kept. A whole-cell routing's objective also counts Metal1 and Metal2 pieces that reach
-no terminal, which the drawing leaves out (``floating_removed`` in the status), so a gap near 100 %
-there says that the improvement ended before it removed them.
+Every library cell and test case below was explored on the models and counts of commit be44cc1, each
+in a run of its own of ``python -m rhcells.build --explore --jobs 1`` under ``taskset`` on two cores
+of the 8-core development machine, with up to four runs at a time. tc_nand3 and tc_aoi21 ran in the
+free-column measurement above and the others in one later batch. tc_logic34 was built at 30 sites
+only, with ``sites = 30`` added to a copy of its recipe. cells/widths.toml was written from the
+library cells' statuses by ``rhcells.explore``'s summary, as ``make explore`` does, and their width
+records and GDS are those of the committed views.
+
+CPU is the process time of the run, both CP-SAT workers included. Units are those charged over every
+width, and placements count every placement tried, those that looked for a routing without Metal2
+included. The narrower widths give the placements tried at each in parentheses. Models give the
+variables and constraints of the largest of each kind built, and the gap is that of the routing
+kept. A whole-cell routing's objective also counts Metal1 and Metal2 pieces that reach no terminal,
+which the drawing leaves out (``floating_removed`` in the status), so a gap near 100 % there says
+that the improvement ended before it removed them.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +423,7 @@ there says that the improvement ended before it removed them.
      - devices
      - width
      - proved least
-     - narrower widths (placements tried)
+     - narrower widths (placements)
      - restrictions
      - placements
      - placement model
@@ -430,7 +436,7 @@ there says that the improvement ended before it removed them.
      - 4
      - 5 sites
      - yes
-     - 4 infeasible (4 placements)
+     - 4 infeasible (4)
      - none
      - 5
      - 1,185 / 4,842
@@ -438,7 +444,7 @@ there says that the improvement ended before it removed them.
      - 10,000 / 34,714
      - 100 %
      - 11
-     - 45 s
+     - 44 s
    * - rh_inv_stack_1
      - 4
      - 4 sites
@@ -451,108 +457,280 @@ there says that the improvement ended before it removed them.
      - 8,741 / 29,472
      - 25 %
      - 6
-     - 21 s
+     - 22 s
    * - rh_buf_1
      - 8
      - 8 sites
      - no
-     - 5 infeasible, 6 infeasible (2 placements), 7 unknown (26 placements)
+     - 5 infeasible, 6 infeasible (2), 7 undecided (26)
      - none
      - 30
      - 3,807 / 16,886
      - 11,726 / 39,204
      - 26,314 / 97,605
      - 38 %
-     - 130
-     - 740 s
+     - 127
+     - 782 s
    * - rh_tinv_rsr_1
      - 10
      - 10 sites
      - no
-     - 6 infeasible, 7 infeasible, 8 infeasible, 9 unknown (21 placements)
+     - 6 infeasible, 7 infeasible, 8 infeasible, 9 undecided (40)
      - chains
-     - 30
+     - 49
      - 6,826 / 29,029
      - 20,536 / 72,490
      - 47,607 / 181,262
      - 100 %
      - 192
-     - 1,205 s
-
-rh_tinv_rsr_1 is two sites narrower than before this landing (12 sites at commit 156245e, in 1,002 CPU
-s). The other three cells kept their widths. Only the two inverters are proved least, as before. The
-exploration took more CPU than at 156245e for rh_buf_1 (740 s against 303 s) and rh_tinv_rsr_1 (1,205
-s against 1,002 s), because a width now tries up to 50 and 60 placements where it tried four.
-
-The test cases below ran one at a time under ``taskset -c 0,1``. tc_nand3 ran on the code of this
-landing. tc_aoi21, tc_oai21 and tc_nor3 ran on the same code with the load charge of the placement
-steps table, which changes the placements tried and the CPU. On the library that charge changed only
-rh_tinv_rsr_1's width, and on tc_nand3 it changed the units and CPU but not the width. The last column
-is the exploration at commit 156245e, where there was one.
-
-.. list-table::
-   :header-rows: 1
-
-   * - case
-     - devices
-     - width
-     - narrower widths (placements tried)
-     - placements
-     - units
-     - CPU
-     - at 156245e
+     - 1,347 s
+   * - tc_inv
+     - 2
+     - 4 sites
+     - yes
+     - 3 infeasible (4)
+     - none
+     - 5
+     - 604 / 2,373
+     - 3,330 / 10,969
+     - 5,797 / 19,226
+     - 13 %
+     - 7
+     - 37 s
+   * - tc_narrow
+     - 2
+     - 4 sites
+     - yes
+     - 3 infeasible (4)
+     - none
+     - 5
+     - 604 / 2,373
+     - 3,330 / 10,969
+     - 5,797 / 19,226
+     - 13 %
+     - 7
+     - 37 s
+   * - tc_one_contact
+     - 2
+     - 4 sites
+     - yes
+     - 3 infeasible (4)
+     - none
+     - 5
+     - 604 / 2,373
+     - 3,344 / 11,035
+     - 6,149 / 20,906
+     - 16 %
+     - 5
+     - 19 s
+   * - tc_tight
+     - 2
+     - none, every width up to 3 infeasible
+     - no width routes
+     - 3 infeasible (4)
+     - none
+     - 4
+     - 394 / 1,323
+     - not built
+     - 3,835 / 12,003
+     - 
+     - 1
+     - 4 s
+   * - tc_stack
+     - 4
+     - 4 sites
+     - yes
+     - none
+     - none
+     - 1
+     - 1,008 / 3,583
+     - 5,559 / 18,548
+     - 8,741 / 29,472
+     - 25 %
+     - 6
+     - 23 s
+   * - tc_mix
+     - 4
+     - 4 sites
+     - yes
+     - none
+     - chains
+     - 3
+     - 868 / 3,245
+     - 5,579 / 18,526
+     - 7,438 / 25,051
+     - 0 %
+     - 9
+     - 38 s
+   * - tc_break
+     - 4
+     - 6 sites
+     - no
+     - 4 infeasible, 5 undecided (30)
+     - none
+     - 33
+     - 1,892 / 7,699
+     - 8,542 / 28,318
+     - 15,511 / 57,802
+     - 100 %
+     - 46
+     - 249 s
    * - tc_nand3
      - 6
      - 7 sites
-     - 4 and 5 infeasible (none and 12), 6 undecided (23)
-     - 38
-     - 116
-     - 715 s
-     - 7 sites, 197 s
-   * - tc_nand3, with the load charge
+     - no
+     - 4 infeasible, 5 infeasible (12), 6 undecided (40)
+     - chains
+     - 55
+     - 3,272 / 12,777
+     - 9,782 / 34,499
+     - 24,581 / 92,462
+     - 100 %
+     - 69
+     - 463 s
+   * - tc_nand3_reordered
      - 6
      - 7 sites
-     - 4 infeasible, 5 and 6 undecided (11 and 8)
-     - 22
-     - 197
-     - 291 s
+     - no
+     - 4 infeasible, 5 infeasible (12), 6 undecided (40)
+     - chains
+     - 55
+     - 3,272 / 12,777
+     - 9,782 / 34,499
+     - 24,581 / 92,462
+     - 100 %
+     - 69
+     - 456 s
+   * - tc_aoi21
+     - 6
+     - 7 sites
+     - no
+     - 4 infeasible, 5 infeasible (8), 6 undecided (40)
+     - chains
+     - 82
+     - 3,272 / 12,778
+     - 10,681 / 37,136
+     - 24,581 / 92,462
+     - 100 %
+     - 114
+     - 817 s
+   * - tc_oai21
+     - 6
+     - 7 sites
+     - no
+     - 4 infeasible, 5 infeasible (8), 6 undecided (40)
+     - chains
+     - 73
+     - 3,272 / 12,778
+     - 10,837 / 37,742
+     - 24,581 / 92,462
+     - 100 %
+     - 95
+     - 638 s
+   * - tc_nor3
+     - 6
+     - 7 sites
+     - no
+     - 4 infeasible, 5 infeasible (12), 6 undecided (40)
+     - chains
+     - 64
+     - 3,272 / 12,777
+     - 11,184 / 38,943
+     - 24,581 / 92,462
+     - 100 %
+     - 70
+     - 381 s
+   * - tc_and2
+     - 6
+     - 7 sites
+     - no
+     - 4 infeasible, 5 infeasible (4), 6 undecided (40)
+     - chains
+     - 48
+     - 3,094 / 13,004
+     - 11,383 / 38,366
+     - 21,973 / 81,652
+     - 100 %
+     - 57
+     - 290 s
+   * - tc_aoi211
+     - 8
+     - 9 sites
+     - no
+     - 5 infeasible, 6 undecided (50), 7 undecided (50), 8 undecided (47)
+     - chains
+     - 161
+     - 5,731 / 22,576
+     - 15,323 / 53,898
+     - 41,572 / 161,414
+     - 100 %
+     - 278
+     - 1,688 s
+   * - tc_oai22
+     - 8
+     - 10 sites
+     - no
+     - 5 infeasible, 6 infeasible (36), 7 undecided (50), 8 undecided (43), 9 undecided (30)
+     - chains
+     - 179
+     - 6,433 / 25,522
+     - 14,955 / 52,229
+     - 46,819 / 182,725
+     - 100 %
+     - 411
+     - 2,683 s
+   * - tc_nand4
+     - 8
+     - 9 sites
+     - no
+     - 5 infeasible, 6 undecided (50), 7 undecided (50), 8 undecided (49)
+     - chains
+     - 154
+     - 5,731 / 22,575
+     - 14,124 / 49,628
+     - 41,572 / 161,414
+     - 100 %
+     - 231
+     - 1,764 s
+   * - tc_logic34
+     - 34
+     - none at 30 (built there only)
+     - no
+     - 30 undecided
+     - chains
+     - 0
+     - 68,668 / 305,353
+     - not built
+     - not built
      - 
-   * - tc_aoi21, with the load charge
-     - 6
-     - 8 sites
-     - 4 and 5 infeasible (none and 8), 6 and 7 undecided (7 and 5)
-     - 26
-     - 292
-     - 524 s
-     - not explored
-   * - tc_oai21, with the load charge
-     - 6
-     - 8 sites
-     - 4 and 5 infeasible (none and 8), 6 and 7 undecided (8 and 6)
-     - 26
-     - 276
-     - 432 s
-     - not explored
-   * - tc_nor3, with the load charge
-     - 6
-     - 8 sites
-     - 4 infeasible, 5 to 7 undecided (11, 8 and 6)
-     - 29
-     - 296
-     - 405 s
-     - not explored
+     - 20
+     - 29 s
 
-With the load charge, tc_nand3 and tc_nand3_reordered gave the same decisions at every width and
-charged the same units. Without it tc_nand3 proved 5 sites infeasible, which no run had done before,
-but took 715 CPU s, because a width now tries up to 40 placements and a unit of a routing solve costs
-5 to 13 CPU s. The ordinary gates tc_aoi211, tc_oai22, tc_nand4, tc_maj3, tc_mux2 and tc_xor2 were written
-from their functions, each checked once with ngspice operating points at 1.2 V in the typical corner
-for every input combination, by a bench that is not in the repository, but none of them was explored.
-``tests/test_cases.py`` reads every ordinary gate with its recipe.
+The generator's targets on two cores are missed:
 
-The issue's targets are missed. No width of a 6-device gate is proved least, and each took 5 to 12 CPU
-minutes against 2. tc_aoi22_inv was not explored to its end, and tc_logic34, built at 30 sites only,
-found no placement within the placement count of 5 units, nor within 60 (227 CPU s). The steps not
-taken (supply strips, the routing hint and stage order) are the next ones, and the flip-flop needs a
-proved placement to cost a few units on its 1.3-million-constraint whole-cell model, which this
-landing does not reach.
+- No cell or test case of 6 or more devices is proved least. In each, the width below the routed one
+  ended undecided after 26 to 50 placements. The 6-device gates took 290 to 817 CPU s, against the
+  target of 2 minutes for a proof.
+- tc_break, of 4 devices, is not proved least either (250 CPU s). The other cells and test cases of
+  up to 4 devices are, within 46 CPU s each.
+- tc_logic34 finds no placement at 30 sites within the placement count of 5 units (29 CPU s), so it
+  is not solved.
+- tc_aoi22_inv is not solved. Its exploration was stopped after 2,446 CPU s, before it ended, and
+  a status is written only at the end of a run, so the table has no row for it.
+- tc_mux2 and tc_xor2 (12 devices each) were stopped the same way after 7,511 and 5,189 CPU s, and
+  tc_maj3 was not run on this code.
+- rh_buf_1 and rh_tinv_rsr_1 kept their widths and are not proved least. Their explorations took 783
+  and 1,347 CPU s, against 740 and 1,205 s on 812030b. rh_tinv_rsr_1's undecided width now tries 40
+  placements against 21, and rh_buf_1's tries 26 as before.
+
+tc_nand3 and tc_nand3_reordered made the same decisions at every width and charged the same 68.777
+units, so the line order of the schematic changed nothing. Against the last landing, stopping the
+free-column proofs made the 6-device gates cheaper (tc_nand3 463 against 721 CPU s) and one site
+narrower where a gate had routed at 8 (tc_aoi21, and tc_oai21, which ran with the load charge then).
+
+Two causes are left for the next steps. Above the widths that they prove infeasible, the free-column
+proofs decide nothing on gates of 6 devices or more, so a width that does not route can only end
+undecided. The constructive hint does not keep
+gates of different nets in the two rows apart in the shared poly band: at 30 sites tc_logic34's
+hint has columns that are infeasible together, while each row's columns alone are feasible, so the
+placement model starts from a placement that it must repair. The clash was not isolated further.
