@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS ?=
 
-.PHONY: all venv cells widths explore extract characterise redraw views platform blocks test signoff check clean
+.PHONY: all venv cells widths explore extract characterise dff-compare redraw views platform blocks test signoff check clean
 
 all: characterise
 
@@ -33,6 +33,10 @@ extract: cells
 characterise: extract
 	@start=$$(date +%s); $(PY) -m rhcells.characterise $(CELLS); status=$$?; echo "stage characterise: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# D-to-Q of our flip-flop's schematic beside the kit's sg13g2_dfrbpq_1; report in build/dff-compare
+dff-compare: venv
+	$(PY) -m rhcells.characterise.flipflop --out build/dff-compare
+
 redraw: venv
 	$(PY) -m rhcells.build --redraw $(CELLS)
 
@@ -54,8 +58,17 @@ blocks: platform
 test: venv
 	@start=$$(date +%s); $(PY) -m pytest -q -n 2 tests; status=$$?; echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# central first and whole, then the flip-flop's staging while it exists, then the library once central
+# has passed or is open; any run that fails fails the target
 signoff:
-	@start=$$(date +%s); signoff run signoff/central.toml; status=$$?; echo "stage sign-off: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; \
+	signoff run signoff/central.toml || status=1; central=$$status; \
+	if [ -f signoff/flipflop.toml ]; then signoff run signoff/flipflop.toml || status=1; fi; \
+	if [ -f signoff/library.toml ]; then \
+		if [ $$central = 0 ]; then signoff run signoff/library.toml || status=1; \
+		else echo "signoff/library.toml not run: signoff/central.toml failed"; fi; \
+	fi; \
+	echo "stage sign-off: $$(( $$(date +%s) - start )) s"; exit $$status
 
 check: test widths blocks signoff
 

@@ -128,6 +128,28 @@ def remove_views(name, out):
         path.unlink(missing_ok=True)
 
 
+def explored_without_width(cells_dir, name):
+    """The exploration's row of a cell that routed at no width, from cells_dir/widths.toml, or None."""
+    path = Path(cells_dir) / "widths.toml"
+    if not path.exists():
+        return None
+    row = read_toml(path, "table of explored widths", BuildError).get(name)
+    if row is None:
+        return None
+    if not isinstance(row, dict) or not isinstance(row.get("least_routed"), int) or isinstance(row["least_routed"], bool):
+        raise BuildError(f"{path}: {name} has no least_routed of type int")
+    return row if row["least_routed"] == 0 else None
+
+
+def not_searched(recipe, row):
+    """The record of a cell that the build leaves alone because its exploration routed no width."""
+    note = (f"the exploration routed no width up to {recipe.max_sites} sites ({row.get('narrower', 'no widths recorded')}), "
+            "so the build does not search again; make explore after a generator change")
+    record = {"builds": 0, "solves": 0, "placements": 0, "charged": 0.0, "count": 0.0, "searched": "not searched",
+              "least_width_proved": False, "note": note, "widths": [], "placements_tried": []}
+    return Solution(recipe.max_sites, "UNKNOWN"), record
+
+
 def build_cell(name, cells_dir, out, counts, explore=False):
     start = time.process_time()
     wall = time.time()
@@ -135,7 +157,11 @@ def build_cell(name, cells_dir, out, counts, explore=False):
     if explore and cell.devices:
         recipe = dataclasses.replace(recipe, sites=0)
     remove_views(name, out)
-    solution, record = solve(cell, recipe, counts)
+    row = None if explore or recipe.sites or not cell.devices else explored_without_width(cells_dir, name)
+    if row is not None:
+        solution, record = not_searched(recipe, row)
+    else:
+        solution, record = solve(cell, recipe, counts)
     seconds = time.process_time() - start
     if solution.status in SOLVED:
         (out / "gds" / f"{name}.solution.json").write_text(solution_json(solution))
@@ -202,7 +228,8 @@ def run(args):
     try:
         for name in names:
             sizes[name] = len(load(args.cells_dir, name)[0].devices)
-    except SchematicError as error:
+            explored_without_width(args.cells_dir, name)
+    except (SchematicError, BuildError) as error:
         print(f"error: {error}", file=sys.stderr)
         for name in names:
             remove_views(name, out)

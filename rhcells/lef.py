@@ -53,7 +53,10 @@ def cell_lef(layout, cell, recipe):
     lines = [HEADER, "VERSION 5.8 ;", f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {_um(boundary.width())} BY {_um(boundary.height())} ;",
              "  SYMMETRY X Y ;", f"  SITE {tp.SITE_NAME} ;"]
+    metal2 = kdb.Region(top.begin_shapes_rec(layer["Metal2"])).merged()
+    via1 = kdb.Region(top.begin_shapes_rec(layer["Via1"]))
     claimed = kdb.Region()
+    claimed_metal2 = kdb.Region()
     for port in cell.ports:
         if port not in labels:
             raise ValueError(f"{cell.name}: no label for port {port}")
@@ -70,9 +73,16 @@ def cell_lef(layout, cell, recipe):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if port in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"] + _rect_lines(shapes, "        ") + ["    END", f"  END {port}"]
+        lines += ["    PORT", "      LAYER Metal1 ;"] + _rect_lines(shapes, "        ")
+        # The pin's own Metal2, joined to its pin shapes by Via1, is part of the pin. Written as an
+        # obstruction it would fence off the block router's access points on the same track.
+        own = kdb.Region() if port in SUPPLIES else metal2.interacting(via1.interacting(shapes))
+        if not own.is_empty():
+            claimed_metal2 += own
+            lines += ["      LAYER Metal2 ;"] + _rect_lines(own, "        ")
+        lines += ["    END", f"  END {port}"]
     obstruction_m1 = kdb.Region(top.begin_shapes_rec(layer["Metal1"])) - claimed
-    obstruction_m2 = kdb.Region(top.begin_shapes_rec(layer["Metal2"]))
+    obstruction_m2 = metal2 - claimed_metal2
     if not obstruction_m1.is_empty() or not obstruction_m2.is_empty():
         lines.append("  OBS")
         if not obstruction_m1.is_empty():

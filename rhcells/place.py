@@ -359,10 +359,10 @@ class PlaceModel(BooleanModel):
 
     def _hint(self):
         """The constructive placement as the solver's hint; CP-SAT repairs whatever it breaks."""
-        devices, shares = hint.placement(self.cell, self.recipe, self.sites)
-        self.set_hint(devices, shares)
+        devices, shares, straps = hint.layout(self.cell, self.recipe, self.sites)
+        self.set_hint(devices, shares, straps)
 
-    def set_hint(self, devices, shares):
+    def set_hint(self, devices, shares, straps=None):
         m = self.m
         m.ClearHints()
         low, high = grid.gate_range(self.columns)
@@ -372,6 +372,11 @@ class PlaceModel(BooleanModel):
                 m.AddHint(literal, other == column)
         for literal, value in self.topology(Placement(self.sites, devices, shares)):
             m.AddHint(literal, value)
+        if straps is not None:
+            band = {h: net for net, first, last in straps for h in range(first, last + 1)}
+            for h, literals in self.occ.items():
+                for net, literal in literals.items():
+                    m.AddHint(literal, band.get(h) == net)
 
     # cuts
     def cut(self, placement, columns=True):

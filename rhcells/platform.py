@@ -40,7 +40,7 @@ def library_cells(configuration):
         cells = data["library"]["cells"]
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise PlatformError(f"{path}: no [library] cells list ({error})") from None
-    if not cells or not all(isinstance(name, str) for name in cells):
+    if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
         raise PlatformError(f"{path}: [library] cells must be a list of names")
     return list(cells)
 

@@ -148,6 +148,50 @@ def test_unsolved_cell_gets_status_and_no_views(builder, tmp_path):
     assert (tmp_path / "lef" / "rh_site.lef").exists()
 
 
+
+def explored_cell(tmp_path, row):
+    """tc_break without a recipe width, beside a widths.toml that holds the given row for it."""
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "tc_break.spice").write_text((CASES / "tc_break.spice").read_text())
+    (cells / "tc_break.toml").write_text((CASES / "tc_break.toml").read_text())
+    assert "sites" not in build.read_toml(cells / "tc_break.toml", "recipe", ValueError)
+    if row is not None:
+        (cells / "widths.toml").write_text(f"[tc_break]\n{row}\n")
+    return cells
+
+
+@pytest.mark.parametrize("least, searched", [(0, "not searched"), (1, "from the least width")])
+def test_cell_that_routed_no_width_in_its_exploration_is_not_searched(builder, tmp_path, least, searched):
+    cells = explored_cell(tmp_path, f'least_routed = {least}\nnarrower = "6 UNKNOWN, 7 UNKNOWN"')
+    result = builder(tmp_path / "out", ["tc_break"], cells_dir=cells, width_limit=1e-6)
+    status = build.read_status(tmp_path / "out" / "gds" / "tc_break.status")
+
+    assert result.code == 0
+    assert status["status"] == "UNKNOWN"
+    assert status["searched"] == searched
+    if least == 0:
+        assert status["builds"] == 0 and status["solves"] == 0
+        assert "routed no width up to" in status["note"] and "6 UNKNOWN, 7 UNKNOWN" in status["note"]
+    assert not any(path.exists() for path in views(tmp_path / "out", "tc_break"))
+
+
+def test_cell_without_a_row_is_searched(builder, tmp_path):
+    cells = explored_cell(tmp_path, None)
+    builder(tmp_path / "out", ["tc_break"], cells_dir=cells, width_limit=1e-6)
+
+    assert build.read_status(tmp_path / "out" / "gds" / "tc_break.status")["searched"] == "from the least width"
+
+
+@pytest.mark.parametrize("row", ['least_routed = "0"', "least_routed = true", "narrower = 1", "least_routed = 0\n["])
+def test_garbled_exploration_row_fails_the_build(builder, tmp_path, row):
+    cells = explored_cell(tmp_path, row)
+    result = builder(tmp_path / "out", ["tc_break"], cells_dir=cells, width_limit=1e-6)
+
+    assert result.code != 0
+    assert "widths.toml" in result.stderr
+
+
 # status files
 
 @pytest.mark.parametrize("damage", [None, "garble", "remove"])

@@ -86,6 +86,8 @@ def stage(folder, names):
         (out / "gds" / f"{name}.status").write_text(f'cell = "{name}"\nstatus = "FEASIBLE"\nsites = 4\nbuilds = 3\n'
                                                     'searched = "recipe width"\nsolves = 4\nplacements = 1\n'
                                                     'least_width_proved = true\n')
+    listed = ", ".join(f'"{name}"' for name in names)
+    (folder / "configuration.toml").write_text(f"[library]\ncells = [{listed}]\n")
     return cells, out
 
 
@@ -272,7 +274,7 @@ def test_command_line_failing_cell_leaves_no_views(tmp_path):
         path.write_text("stale\n")
 
     run = subprocess.run([sys.executable, "-m", "rhcells.characterise", "--cells-dir", str(cells), "--out", str(out),
-                          "--limits", str(LIMITS), "--jobs", "4"],
+                          "--limits", str(LIMITS), "--jobs", "4", "--configuration", "configuration.toml"],
                          cwd=tmp_path, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
     assert run.returncode == 1, run.stdout + run.stderr
     assert sorted(path for path in (out / "lib").rglob("*")) == []
@@ -289,10 +291,44 @@ def test_command_line_missing_netlist_leaves_no_views(tmp_path, capsys):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("stale\n")
 
-    code = command.main(["--cells-dir", str(cells), "--out", str(out), "--limits", str(LIMITS), "--jobs", "1"])
+    code = command.main(["--cells-dir", str(cells), "--out", str(out), "--limits", str(LIMITS), "--jobs", "1",
+                         "--configuration", str(tmp_path / "configuration.toml")])
     assert code == 1
     assert "no extracted netlist for tc_switch_inv" in capsys.readouterr().err
     assert [path for path in stale if path.exists()] == []
+
+
+def test_command_line_takes_the_configuration_cells_only(tmp_path, capsys, monkeypatch):
+    cells, out = stage(tmp_path, ["tc_switch_inv", "tc_switch_tinv"])
+    (tmp_path / "configuration.toml").write_text('[library]\ncells = ["tc_switch_tinv"]\n')
+    taken = []
+    monkeypatch.setattr(command, "characterise", lambda names, *rest: taken.append(names) or 0)
+
+    code = command.main(["--cells-dir", str(cells), "--out", str(out), "--limits", str(LIMITS),
+                         "--configuration", str(tmp_path / "configuration.toml")])
+    assert code == 0
+    assert taken == [["tc_switch_tinv"]]
+    assert f"not in {tmp_path / 'configuration.toml'}, not characterised: tc_switch_inv" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[library]\ncells = ["tc_switch_inv", "tc_nokit_cell"]\n', "tc_nokit_cell: listed for characterisation but not in"),
+    ('[library]\ncells = "tc_switch_inv"\n', "cells must be a list of names"),
+    ("cells = [\n", "no \\[library\\] cells list"),
+    (None, "no such configuration"),
+])
+def test_command_line_bad_configuration_fails(tmp_path, capsys, text, message):
+    cells, out = stage(tmp_path, ["tc_switch_inv"])
+    configuration = tmp_path / "configuration.toml"
+    if text is None:
+        configuration.unlink()
+    else:
+        configuration.write_text(text)
+
+    code = command.main(["--cells-dir", str(cells), "--out", str(out), "--limits", str(LIMITS),
+                         "--configuration", str(configuration)])
+    assert code == 1
+    assert re.search(message, capsys.readouterr().err)
 
 
 # worst and mean over side states

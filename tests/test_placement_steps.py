@@ -157,6 +157,81 @@ def test_hint_that_breaks_a_constraint_still_gives_a_placement():
     assert solve(with_fixed(place, place.assignment(placement)))[1] in SOLVED
 
 
+
+def pmos(name, drain, gate, source, width=1120):
+    return Device(name, "p", drain, gate, source, "VDD", width, 130)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_closed_circuit_opens_at_a_supply(reverse):
+    # VSS -XA- n1 -XB- m -XC- n2 -XD- VSS is one circuit, and n1 and n2 are chain nodes
+    devices = [nmos("XA", "n1", "A", "VSS"), nmos("XB", "m", "B", "n1"), nmos("XC", "n2", "C", "m"),
+               nmos("XD", "VSS", "D", "n2")]
+    trails = hint.trails(devices[::-1] if reverse else devices)
+
+    assert len(trails) == 1
+    assert trails[0][0][1] == "VSS"
+    order = [device.name for device, _ in trails[0]]
+    assert order in (["XA", "XB", "XC", "XD"], ["XD", "XC", "XB", "XA"])
+
+
+def test_flow_order_cuts_the_flip_flop_loops_behind_their_drivers():
+    cell = read_schematic(Path(__file__).parent.parent / "cells" / "rh_dff_rsrld_1.spice")
+    order = [sorted(device.name for device in group) for group in hint.flow_order(cell, hint.stages(cell))]
+
+    assert order[0] == ["XMN1", "XMP1"]
+    assert order[1] == ["XMN2", "XMP2"]
+    assert "XMN3" in order[2] and "XMN9" in order[2]
+    assert order[3] == ["XMN5", "XMN6", "XMP5", "XMP6"]
+    assert "XMN10" in order[4] and "XMN16" in order[4]
+    assert sorted(order[5:]) == [["XMN12", "XMN13", "XMP12", "XMP13"], ["XMN17", "XMP17"]]
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+@pytest.mark.parametrize("gap, clear", [(grid.BAND_SPACE - 1, False), (grid.BAND_SPACE, True)])
+def test_band_keeps_other_nets_at_the_band_space(side, gap, clear):
+    band = hint.Band(60, [["A", 60, 66]])
+    step = 66 + gap if side > 0 else 60 - gap
+
+    assert band.clear("B", step, step) == clear
+    assert band.clear("A", step, step)
+
+
+def test_new_strap_takes_a_contact_spot_clear_of_the_others():
+    band = hint.Band(60, [["A", 60, 66]])
+    assert band.insert("B", 66 + grid.BAND_SPACE)
+    net, first, last = band.straps[-1]
+
+    assert net == "B" and first == 66 + grid.BAND_SPACE
+    spots = [spot for spot in range(first + grid.BAND_CONTACT, last - grid.BAND_CONTACT + 1) if spot % 2 == 0]
+    assert spots and first - 66 >= grid.BAND_SPACE
+    # a third net between the two straps comes too close to both
+    assert not band.insert("C", 70)
+
+
+def test_gates_of_two_nets_in_both_rows_are_kept_apart_in_the_band():
+    # the N gate on A and the P gate on B would share a column if the rows were filled apart
+    cell = Cell("tc_crossed", ["A", "B", "Y", "Z", "VDD", "VSS"],
+                [nmos("XN", "Y", "A", "VSS"), pmos("XP", "Z", "B", "VDD")])
+    devices, _, straps = hint.layout(cell, Recipe("tc_crossed", ["A", "B"], ["Y", "Z"]), 8)
+
+    assert abs(devices["XN"][0] - devices["XP"][0]) >= grid.BAND_SPACE // 2
+    place = PlaceModel(cell, Recipe("tc_crossed", ["A", "B"], ["Y", "Z"]), 8)
+    model = with_fixed(place, place.assignment(Placement(8, devices, [])))
+    assert solve(model)[1] in SOLVED
+    assert sorted(net for net, _, _ in straps) == ["A", "B"]
+
+
+def test_hint_of_the_flip_flop_is_a_placement():
+    cell = grid.canonical(read_schematic(Path(__file__).parent.parent / "cells" / "rh_dff_rsrld_1.spice"))
+    recipe = read_recipe(Path(__file__).parent.parent / "cells" / "rh_dff_rsrld_1.toml")
+    sites = 40
+    devices, shares, _ = hint.layout(cell, recipe, sites)
+    place = PlaceModel(cell, recipe, sites)
+
+    assert solve(with_fixed(place, place.assignment(Placement(sites, devices, shares))), 30.0)[1] in SOLVED
+
+
 # line order
 
 def stripped(model):

@@ -14,6 +14,7 @@ from .run import figures, run_deck
 from .setup import cell_info, read_corners, workers
 from .verilog import verilog_text
 from ..build import BuildError, SOLVED, cell_names, read_status
+from ..platform import PlatformError, library_cells
 
 VERILOG_NAME = "rh_sg13g2.v"
 
@@ -29,12 +30,19 @@ def run_job(job, folder, pdk_root):
     return result
 
 
-def solved_cells(cells_dir, out):
+def solved_cells(cells_dir, out, listed):
+    """The listed cells that solved, the listed ones that did not, and the cells of cells_dir not listed."""
+    known = cell_names(cells_dir)
+    missing = [name for name in listed if name not in known]
+    if missing:
+        raise CharacteriseError(f"{', '.join(missing)}: listed for characterisation but not in {cells_dir}")
     names, unsolved = [], []
-    for name in cell_names(cells_dir):
+    for name in known:
+        if name not in listed:
+            continue
         status = read_status(Path(out) / "gds" / f"{name}.status")
         (names if status["status"] in SOLVED else unsolved).append(name)
-    return names, unsolved
+    return names, unsolved, [name for name in known if name not in listed]
 
 
 def characterise(names, cells_dir, out, limits, pdk_root, jobs):
@@ -86,10 +94,12 @@ def characterise(names, cells_dir, out, limits, pdk_root, jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rhcells.characterise")
-    parser.add_argument("cells", nargs="*", help="cells to characterise (default: every solved cell of cells/)")
+    parser.add_argument("cells", nargs="*", help="cells to characterise (default: the solved cells of --configuration)")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--out", default="build")
     parser.add_argument("--limits", default="signoff/central.limits.toml", help="the locked file that names the corners")
+    parser.add_argument("--configuration", default="signoff/central.toml",
+                        help="the sign-off configuration whose cells are characterised when none are named")
     parser.add_argument("--jobs", type=int, default=workers())
     args = parser.parse_args(argv)
 
@@ -100,9 +110,15 @@ def main(argv=None):
             raise CharacteriseError("PDK_ROOT is not set")
         names = args.cells
         if not names:
-            names, unsolved = solved_cells(args.cells_dir, args.out)
+            try:
+                listed = library_cells(args.configuration)
+            except PlatformError as error:
+                raise CharacteriseError(str(error)) from None
+            names, unsolved, others = solved_cells(args.cells_dir, args.out, listed)
             if unsolved:
                 print(f"unsolved, not characterised: {', '.join(unsolved)}")
+            if others:
+                print(f"not in {args.configuration}, not characterised: {', '.join(others)}")
         code = characterise(names, args.cells_dir, args.out, args.limits, pdk_root, max(1, args.jobs))
     except (CharacteriseError, BuildError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ module rh_buf_1 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.3251, 0.3170);
+    (A => X) = (0.3315, 0.3250);
   endspecify
 endmodule
 `endcelldefine
@@ -42,7 +42,7 @@ module rh_inv_rsr_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2428, 0.2066);
+    (A => Y) = (0.2412, 0.2054);
   endspecify
 endmodule
 `endcelldefine
