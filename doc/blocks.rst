@@ -150,3 +150,12 @@ cell's Metal2 of every other net as far away as another net's wire end (two rows
 block's Via1 lands a Metal2 pad of the same size on it. tests/test_rules.py covers the rule just past
 its limit in both orders. The fix redrew rh_tinv_rsr_1 and rh_inv_rsr_1 and made rh_buf_1 one site
 wider (doc/generator.rst).
+
+A later run stopped the same way on the A pin of rh_buf_1, after the constructive hint that keeps
+the poly band (doc/generator.rst) gave the buffer another placement. A's own route ran down the
+0.72 um track in Metal2, and both of its access points lay on that track, which the generator allows
+because the Metal2 is of the same net. The LEF wrote every Metal2 shape as an obstruction, so the
+block router saw A's own Metal2 as a blockage beside each access point. The LEF now lists a pin's own
+Metal2, joined to its pin shapes by Via1, under the pin (tests/test_lef.py). That moved one Metal2
+piece of rh_buf_1 and two of rh_tinv_rsr_1 from OBS into a pin, and the block routed again with
+signoff's routed check passing.

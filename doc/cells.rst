@@ -26,7 +26,7 @@ rh_inv_stack_1         plain stacked inverter                                   
 rh_fill_1, _2, _4, _8  fill of 1, 2, 4 and 8 sites (rails, guard bars and wells only)            none                drawn in this release
 rh_buf_1               buffer of two RSR inverters                                               A, X                drawn in this release
 rh_tinv_rsr_1          RSR tristate inverter (Z = !A while EN = 1, high impedance while EN = 0)  A, EN, Z            drawn in this release
-rh_dff_rsrld_1         low-delay RSR flip-flop, rising edge                                      D, CLK, Q           planned
+rh_dff_rsrld_1         low-delay RSR flip-flop, rising edge                                      D, CLK, Q           sized, not drawn
 rh_tinv_stack_1        stacked tristate inverter, reference for the hardening study              A, EN, Z            planned
 rh_dff_stack_1         stacked flip-flop, reference for the hardening study                      D, CLK, Q           planned
 rh_dff_rsr_1           RSR flip-flop with a transmission gate, reference for the study           D, CLK, Q           planned
@@ -92,6 +92,143 @@ a cell parameter, at least 0.19 um in a plain stack and 0.43 um in an RSR
 pair, which needs room for the contact between the gates. A stacked reference
 cell is drawn at the same D as its RSR twin to let the study compare the tie
 alone. The study takes D from the layout and not from the parameter.
+
+Low-delay RSR flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+rh_dff_rsrld_1 is the RSRLD flip-flop (Radiation-Hardened Structure to Reduce
+Sensitive Range of a Stacked Structure for FDSOI, section III and Fig. 11),
+and Q takes D at the rising edge of CLK. Our copy of the paper has lost its
+figures, so the netlist follows the text of section III. Two local inverters
+make CN and CP from CLK. While CLK is low, the master's input tristate
+inverter writes the inverse of D to m1 and the slave holds s1 through its RSR
+tristate feedback. When CLK rises, the master's RSR tristate feedback holds
+m1, and the master-to-slave tristate inverter drives s1 from m2mid, the tied
+middle of the master's RSR inverter. The output inverter drives Q from s1. The
+master-to-slave stage takes m2mid and not m2, which we read as the paper's N3
+and N2, so it is driven by the outer devices of the RSR inverter, which sit on
+the rails, and the RSR structure is kept. The slave's RSR inverter and
+feedback hang off s1 and are not in the path from D to Q. The paper gives
+these two choices as the reason why RSRLD is faster than the stacked
+flip-flop.
+
+======  ============  =======  ========================
+Device  Type          Width    rh_dff_rsrld_1 (D, G, S)
+======  ============  =======  ========================
+MN1     sg13_lv_nmos  0.74 um  CN, CLK, VSS
+MP1     sg13_lv_pmos  1.12 um  CN, CLK, VDD
+MN2     sg13_lv_nmos  0.74 um  CP, CN, VSS
+MP2     sg13_lv_pmos  1.12 um  CP, CN, VDD
+MN3     sg13_lv_nmos  0.74 um  na, D, VSS
+MN4     sg13_lv_nmos  0.74 um  m1, CN, na
+MP3     sg13_lv_pmos  1.12 um  pa, D, VDD
+MP4     sg13_lv_pmos  1.12 um  m1, CP, pa
+MN5     sg13_lv_nmos  0.74 um  m2mid, m1, VSS
+MN6     sg13_lv_nmos  0.74 um  m2, m1, m2mid
+MP5     sg13_lv_pmos  1.12 um  m2mid, m1, VDD
+MP6     sg13_lv_pmos  1.12 um  m2, m1, m2mid
+MN7     sg13_lv_nmos  0.42 um  m1fmid, m2, VSS
+MN8     sg13_lv_nmos  0.42 um  nb, m2, m1fmid
+MN9     sg13_lv_nmos  0.42 um  m1, CP, nb
+MP7     sg13_lv_pmos  0.42 um  m1fmid, m2, VDD
+MP8     sg13_lv_pmos  0.42 um  pb, m2, m1fmid
+MP9     sg13_lv_pmos  0.42 um  m1, CN, pb
+MN10    sg13_lv_nmos  0.74 um  nc, m2mid, VSS
+MN11    sg13_lv_nmos  0.74 um  s1, CP, nc
+MP10    sg13_lv_pmos  1.12 um  pc, m2mid, VDD
+MP11    sg13_lv_pmos  1.12 um  s1, CN, pc
+MN12    sg13_lv_nmos  0.42 um  s2mid, s1, VSS
+MN13    sg13_lv_nmos  0.42 um  s2, s1, s2mid
+MP12    sg13_lv_pmos  0.42 um  s2mid, s1, VDD
+MP13    sg13_lv_pmos  0.42 um  s2, s1, s2mid
+MN14    sg13_lv_nmos  0.42 um  s1fmid, s2, VSS
+MN15    sg13_lv_nmos  0.42 um  nd, s2, s1fmid
+MN16    sg13_lv_nmos  0.42 um  s1, CN, nd
+MP14    sg13_lv_pmos  0.42 um  s1fmid, s2, VDD
+MP15    sg13_lv_pmos  0.42 um  pd, s2, s1fmid
+MP16    sg13_lv_pmos  0.42 um  s1, CP, pd
+MN17    sg13_lv_nmos  1.12 um  Q, s1, VSS
+MP17    sg13_lv_pmos  1.12 um  Q, s1, VDD
+======  ============  =======  ========================
+
+We sized the flip-flop for the least D-to-Q at tt into 4 fF by trying a
+handful of sizings, listed below, with ``python -m rhcells.characterise.flipflop
+--sizings``. Both feedback tristates and the slave's RSR inverter are 0.42 um
+on both sides, as the feedback devices of the kit's sg13g2_dfrbpq_1 are. That
+unloads m1, m2 and s1 and gives most of the gain. The output NMOS is 1.12 um,
+which speeds the falling Q until both edges of D take about the same time.
+Every other device keeps the inv_1 widths, because narrower clock inverters, a
+narrower input tristate and a wider master-to-slave NMOS each made the worse
+edge slower. Note the area cost. Our generator lets two neighbouring devices
+share a diffusion only at equal widths, and the 0.42 um feedback devices meet
+the wider input and master-to-slave devices at m1 and s1. If that costs too
+much, narrowing only the slave's RSR inverter keeps the widths at m1 and s1
+equal and gives 341.7 ps.
+
+===================================================================  ========  =========  ========  ==========
+Sizing (every other device 0.74 um NMOS, 1.12 um PMOS)               D rising  D falling  Worse     Width step
+===================================================================  ========  =========  ========  ==========
+inv_1 widths everywhere                                              362.8 ps  357.3 ps   362.8 ps  none
+clock inverters 0.42 um NMOS, 0.64 um PMOS                           389.6 ps  358.5 ps   389.6 ps  none
+slave RSR 0.42 um                                                    341.7 ps  328.1 ps   341.7 ps  none
+slave RSR and slave feedback 0.42 um                                 322.5 ps  323.5 ps   323.5 ps  s1
+slave RSR and slave feedback 0.42 um, output NMOS 1.12 um            329.8 ps  317.7 ps   329.8 ps  s1
+both feedbacks 0.42 um                                               316.8 ps  337.5 ps   337.5 ps  m1, s1
+both feedbacks and slave RSR 0.42 um                                 295.6 ps  308.0 ps   308.0 ps  m1, s1
+both feedbacks and slave RSR 0.42 um, master-to-slave NMOS 1.12 um   279.8 ps  315.4 ps   315.4 ps  m1, s1
+both feedbacks and slave RSR 0.42 um, output NMOS 1.12 um (chosen)   303.0 ps  302.1 ps   303.0 ps  m1, s1
+both feedbacks, slave RSR and input 0.42 um, output NMOS 1.12 um     337.7 ps  425.6 ps   425.6 ps  s1
+===================================================================  ========  =========  ========  ==========
+
+The width step names the nets where a feedback device meets a wider device,
+so that the two cannot share their drain.
+
+D-to-Q is the setup time plus CLK-to-Q. The testbench moves D's 50 %
+crossing from 60 to 300 ps ahead of CLK's in 2 ps steps, one transient each,
+and takes the least delay from D's 50 % crossing to Q's. Each cell and corner
+is one ngspice deck that loads the models once and steps the data time with
+``alterparam`` and ``reset``. CLK and D have a slew of 100 ps (20 to 80 %), a
+point of our own grid and close to the kit Liberty's 96.6 ps index, and Q
+drives 4 fF. A setup time counts only if Q still holds the new level at the
+end of a 2 ns high phase of CLK. A least at either end of the sweep stops the
+run with an error, as does any measure that ngspice fails to produce.
+tests/test_flipflop_bench.py checks our least with D rising against two
+transients written out in full, one at the setup time found and one at a
+setup time 30 % longer.
+
+The long high phase is there because the master of our flip-flop resolves
+slowly near its capture boundary. In transients that held CLK high, run
+outside this testbench, m1 stayed near its switching threshold for more than
+2 ns after the edge when D came within a few ps of our least, while Q already
+showed the new level, and Q fell back once the master settled to the old one.
+A falling edge of CLK before that reopens the master to D and hides it. Our
+CLK-to-Q hardly grows towards that boundary, so our least lies at the first
+setup time that passes the 2 ns check (102 ps with D rising and 98 ps with D
+falling in the run below). With CLK held high, Q still fell back about 4 ns
+after the edge at 102 ps, so the first setup time that captures for good lies
+above it, and our D-to-Q may be optimistic by about one 2 ps step. The kit's
+least lies 22 ps (D rising) and 26 ps (D falling) past its first capturing
+setup time, where this does not arise.
+
+``make dff-compare`` runs the comparison and writes
+``build/dff-compare/report.txt``. Both cells ran on their schematic netlists
+(cells/rh_dff_rsrld_1.spice and the kit's sg13g2_stdcell.spice, with RESET_B
+of sg13g2_dfrbpq_1 tied high) and not on an extracted layout, because our
+flip-flop is not drawn yet.
+
+========================  ========  =========  ============
+Cell                      D rising  D falling  Worse
+========================  ========  =========  ============
+rh_dff_rsrld_1            303.0 ps  302.1 ps   303.0 ps
+sg13g2_dfrbpq_1           333.8 ps  317.6 ps   333.8 ps
+Ratio, ours to the kit's                       0.91
+Target                                         at most 1.25
+========================  ========  =========  ============
+
+The target is met on the schematic, where our flip-flop is 9 % faster than
+the kit's. The layout will add the capacitance of its wiring at m1, m2mid and
+s1, so the comparison must be repeated on the extracted netlist once the cell
+is drawn.
 
 Rules for the TDC cells
 -----------------------
@@ -175,7 +312,7 @@ the input slew that a chain of such stages settles to.
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  ============
 rh_inv_stack_1   1.92 x 5.04  9.68        211 ps     166 ps    5.57 fF        51.7 pW
-rh_inv_rsr_1     2.40 x 5.04  12.10       268 ps     205 ps    7.03 fF        80.6 pW
+rh_inv_rsr_1     2.40 x 5.04  12.10       258 ps     197 ps    6.80 fF        80.6 pW
 sg13g2_inv_1     1.44 x 3.78  5.44        61 ps      53 ps     2.87 fF        63.0 pW
 ===============  ===========  ==========  =========  ========  =============  ============
 
@@ -193,7 +330,9 @@ generator began to keep pin access points clear of the cell's Metal2
 (doc/blocks.rst), which moved it by about 1 ps and 0.02 fF, and again when the
 placement steps of doc/generator.rst changed the search, which moved the stacked
 inverter to 211 ps and 5.57 fF (from 217 ps and 5.68 fF) and the RSR inverter to
-268 ps and 7.03 fF (from 257 ps and 6.78 fF). Our leakage is the power of every
+268 ps and 7.03 fF (from 257 ps and 6.78 fF). The constructive hint that now
+keeps the poly band (doc/generator.rst) gave the RSR inverter another
+placement at the same 5 sites, at 258 ps and 6.80 fF. Our leakage is the power of every
 source, the input's gate current included. The kit's Liberty does not say
 how its leakage was taken, so that column compares orders of magnitude only.
 
@@ -226,14 +365,16 @@ second.
 ===============  ===========  ==========  =========  ========  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  ============
-rh_buf_1         3.84 x 5.04  19.35       363 ps     208 ps    6.97 fF        161 pW
+rh_buf_1         3.84 x 5.04  19.35       389 ps     224 ps    7.60 fF        161 pW
 sg13g2_buf_1     1.92 x 3.78  7.26        83 ps      43 ps     2.26 fF        110 pW
 ===============  ===========  ==========  =========  ========  =============  ============
 
-The buffer's input capacitance is close to that of rh_inv_rsr_1 (6.97
-against 7.03 fF) and its leakage twice the inverter's (161 against 80.6 pW),
-as two copies of the inverter should give. It is 4.4 times slower
-than buf_1 and takes 2.7 times its area. The generator did not prove 8 sites
+The buffer's leakage is twice the inverter's (161 against 80.6 pW), as two
+copies of the inverter should give. Its input capacitance is 0.8 fF above
+rh_inv_rsr_1's (7.60 against 6.80 fF), because its first stage is wired
+differently. It was 363 ps and 6.97 fF until the constructive hint that keeps
+the poly band gave it another placement at the same 8 sites. It is 4.7 times
+slower than buf_1 and takes 2.7 times its area. The generator did not prove 8 sites
 least. 7 sites stayed undecided within the count, while 5 and 6 sites were
 proved infeasible.
 

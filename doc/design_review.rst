@@ -100,7 +100,7 @@ row of the pending list that stands for it.
    * - A wildcard pending row either fails every run or lets a drawn failure through. signoff takes no row whose check is ``*`` alone, so the drawn flip-flop's missing Liberty fails liberty and arcs, and one row per miss under a locked ``flipflop:*`` would also let ``flipflop:drc`` or ``flipflop:lvs`` stand open with CI green.
      - high
      - Four locked rows, ``flipflop:logic``, ``flipflop:liberty``, ``flipflop:arcs`` and ``flipflop:routed``, so the lock refuses a row for any drawn check or for faults. They are in signoff/pending, copied from the lock.
-     - Comes with the flip-flop, which is not drawn yet. signoff/flipflop.toml must end OPEN in CI with exactly those four rows open and drc, abutment, lvs, pex, lef, original and faults passing for rh_dff_rsrld_1. Pending row ``unbuilt:cell:rh_dff_rsrld_1``.
+     - Comes with the flip-flop's drawing. The flip-flop is sized on its schematic, but the generator routes it at no width up to its recipe's 36 sites (doc/generator.rst), so signoff/flipflop.toml is not committed yet. It must end OPEN in CI with exactly those four rows open and drc, abutment, lvs, pex, lef, original and faults passing for rh_dff_rsrld_1. Pending row ``unbuilt:cell:rh_dff_rsrld_1``.
    * - One count for the whole search leaves the last widths no count. The 34-device test case spent about 17 units a width and all 300 by 31 sites, so at 28 sites the flip-flop could not afford one unroutable placement, and a build at the recipe width would start with more count than the search had there and could end elsewhere.
      - high
      - Each width has its own count, 20 units and 10 more per device, the same in the exploration and the build. A recipe states its width, the build solves at that width only, and ``make explore`` searches from the least width and writes cells/widths.toml, from which the recipes take their widths. Stage order is a recipe setting that comes with the placement work.
@@ -112,7 +112,7 @@ row of the pending list that stands for it.
    * - CI never runs the staging configuration. The flip-flop is in neither signoff/central.toml nor a library configuration until its Liberty exists, so a flip-flop drawn with an LVS short would leave CI green.
      - medium
      - ``make check`` runs signoff on every configuration, central first, then flipflop while it exists, then library, and fails when any run fails.
-     - Comes with the flip-flop, which is not drawn yet. The flip-flop's fault patch must fail lvs under signoff/flipflop.toml in CI's faults check. Pending rows ``unbuilt:cell:rh_dff_rsrld_1`` and ``unbuilt:configuration:library``.
+     - The Makefile's ``signoff`` target, run by ``make check``, runs signoff/central.toml, then signoff/flipflop.toml and signoff/library.toml where they exist (library only when central passed or is open), and fails when any run fails. Neither of the other two exists yet, so CI runs central alone. The flip-flop's fault patch, which must fail lvs under signoff/flipflop.toml, comes with its drawing. Pending rows ``unbuilt:cell:rh_dff_rsrld_1`` and ``unbuilt:configuration:library``.
    * - A cut from the proof's core comes back whole unless the proof runs on one worker without objective. Under the objective or on two workers, rh_tinv_rsr_1 at 9 sites returned all 100 assumptions as its core, so the cut was exactly the old one.
      - medium
      - Dropped together with the plan row that it was about. On a plain 6-device gate at 6 sites the one-worker proof gave cores of 13 of 36 assumptions, and each held every device's gate column, so no cut on such a core reaches the next shifted placement. The plan took cuts from the core out.

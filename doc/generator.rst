@@ -348,10 +348,24 @@ model, to count loading and presolve, which the last row drops.
      - kept
      - Exact, and none of the measured cells has two equal devices, so it changed no run.
    * - constructive hint
-     - kept
-     - With the hint, tc_nand3 charged 192 units (306 CPU s) and tc_aoi21 285 (534 s), against 199
-       (320 s) and 296 (541 s) without it, at the same 7 and 8 sites. These runs were made before a
-       routed placement was routed again in its windows, which changes neither figure's width.
+     - kept, changed
+     - With the first hint, tc_nand3 charged 192 units (306 CPU s) and tc_aoi21 285 (534 s), against
+       199 (320 s) and 296 (541 s) without it, at the same 7 and 8 sites. That hint filled each row on
+       its own, so N and P gates of different nets could sit closer than the band spacing, and neither
+       tc_logic34 nor the flip-flop found a placement within the 5-unit placement count at 30 to 38
+       sites. The hint now fills both rows in one pass, N before P within each stage, and each unit
+       (a pair or a chain) takes the leftmost columns at which every gate lands on a strap of its own
+       net or on a new strap with a contact spot, clear of the other nets by the band spacing. Two
+       faults of the old hint also broke it: a stage whose diffusion graph is one closed circuit was
+       opened at a chain's series node, and the stages of a feedback loop were ordered by a depth that
+       grew round the loop, which put more nets across one column of the flip-flop than its Metal1
+       rows hold. A closed circuit is now opened at a supply, and a loop is cut where a depth-first walk
+       from the inputs closes it. Fixed in the model, the new hint is a placement of the flip-flop at
+       40 sites (``tests/test_placement_steps.py``). tc_logic34's hint at 30 sites puts 8 nets across
+       one column and breaks the column capacity, and the first solve repairs it. Both cells now find a
+       placement at the first solve, and neither routes (Results). Explored again, the library cells kept their widths. rh_inv_stack_1 and
+       rh_tinv_rsr_1 gave the same GDS, and rh_inv_rsr_1 and rh_buf_1 another placement at the same
+       width.
    * - band resource
      - dropped
      - It adds nothing: two nets' contact spots lie at least 7 columns apart because of the band's own
@@ -400,13 +414,16 @@ site to it.
 Results
 -------
 
-Every library cell and test case below was explored on the models and counts of commit be44cc1, each
-in a run of its own of ``python -m rhcells.build --explore --jobs 1`` under ``taskset`` on two cores
-of the 8-core development machine, with up to four runs at a time. tc_nand3 and tc_aoi21 ran in the
-free-column measurement above and the others in one later batch. tc_logic34 was built at 30 sites
-only, with ``sites = 30`` added to a copy of its recipe. cells/widths.toml was written from the
-library cells' statuses by ``rhcells.explore``'s summary, as ``make explore`` does, and their width
-records and GDS are those of the committed views.
+Each run below is one of ``python -m rhcells.build --explore --jobs 1`` under ``taskset`` on two
+cores of the 8-core development machine, with up to four runs at a time. The library cells and
+rh_dff_rsrld_1 were explored on the code of commit eec5ce0, with the constructive hint that keeps the
+poly band. cells/widths.toml was written from their statuses by ``rhcells.explore``'s summary, as
+``make explore`` does, and the library cells' width records and GDS are those of the committed views.
+The test cases were explored on the models and counts of commit be44cc1, before the hint changed, and
+were not run again, so their rows say how that code did. tc_nand3 and tc_aoi21 ran in the free-column
+measurement above and the others in one later batch. tc_logic34 has a row from each code, each built
+at 30 sites only, on be44cc1 with ``sites = 30`` added to a copy of its recipe and on eec5ce0 by
+``search.search_width`` alone.
 
 CPU is the process time of the run, both CP-SAT workers included. Units are those charged over every
 width, and placements count every placement tried, those that looked for a routing without Metal2
@@ -438,13 +455,13 @@ that the improvement ended before it removed them.
      - yes
      - 4 infeasible (4)
      - none
-     - 5
+     - 6
      - 1,185 / 4,842
-     - 5,539 / 18,489
+     - 5,334 / 17,662
      - 10,000 / 34,714
-     - 100 %
-     - 11
-     - 44 s
+     - 18 %
+     - 15
+     - 70 s
    * - rh_inv_stack_1
      - 4
      - 4 sites
@@ -457,20 +474,20 @@ that the improvement ended before it removed them.
      - 8,741 / 29,472
      - 25 %
      - 6
-     - 22 s
+     - 24 s
    * - rh_buf_1
      - 8
      - 8 sites
      - no
-     - 5 infeasible, 6 infeasible (2), 7 undecided (26)
+     - 5 infeasible, 6 infeasible (2), 7 undecided (29)
      - none
-     - 30
+     - 34
      - 3,807 / 16,886
-     - 11,726 / 39,204
+     - 12,731 / 42,414
      - 26,314 / 97,605
-     - 38 %
-     - 127
-     - 782 s
+     - 100 %
+     - 129
+     - 849 s
    * - rh_tinv_rsr_1
      - 10
      - 10 sites
@@ -482,8 +499,8 @@ that the improvement ended before it removed them.
      - 20,536 / 72,490
      - 47,607 / 181,262
      - 100 %
-     - 192
-     - 1,347 s
+     - 187
+     - 1,368 s
    * - tc_inv
      - 2
      - 4 sites
@@ -692,7 +709,7 @@ that the improvement ended before it removed them.
      - 100 %
      - 231
      - 1,764 s
-   * - tc_logic34
+   * - tc_logic34 (be44cc1)
      - 34
      - none at 30 (built there only)
      - no
@@ -705,6 +722,32 @@ that the improvement ended before it removed them.
      - 
      - 20
      - 29 s
+   * - tc_logic34 (eec5ce0)
+     - 34
+     - none at 30 (built there only)
+     - no
+     - 30 undecided (4)
+     - chains
+     - 4
+     - 68,668 / 305,353
+     - not built
+     - 405,677 / 1,687,008
+     - 
+     - 165
+     - 854 s
+   * - rh_dff_rsrld_1
+     - 34
+     - none up to 36
+     - no
+     - 14 to 36 undecided, no placement at any
+     - chains
+     - 0
+     - 79,385 / 360,782
+     - not built
+     - not built
+     - 
+     - 400
+     - 599 s
 
 The generator's targets on two cores are missed:
 
@@ -713,24 +756,56 @@ The generator's targets on two cores are missed:
   target of 2 minutes for a proof.
 - tc_break, of 4 devices, is not proved least either (250 CPU s). The other cells and test cases of
   up to 4 devices are, within 46 CPU s each.
-- tc_logic34 finds no placement at 30 sites within the placement count of 5 units (29 CPU s), so it
-  is not solved.
+- tc_logic34 is not solved. On be44cc1 it found no placement at 30 sites within the placement count
+  of 5 units (29 CPU s). On eec5ce0 it finds one at the first solve, but of its 4 placements 2 were
+  proved unroutable and 2 ended undecided, and then the placement model found no fifth within its
+  count (165 units, 854 CPU s).
+- rh_dff_rsrld_1 is not drawn, against the target of 5 CPU minutes at its recipe width. With the
+  sized schematic its hint needs 39 sites, because the 0.42 um feedback devices share no diffusion
+  with the wider devices at m1 and s1, and the recipe stops the search at 36 sites, 1.8 times the area
+  of the kit's sg13g2_dfrbpq_1. The placement model found no placement at any width from 14 to 36
+  (599 CPU s). Built alone at 40 sites by ``search.search_width`` on eec5ce0's code, where the hint
+  fits, the width tried 15 placements until its 360 units ran out (2,885 CPU s). Each placement was
+  found at its first solve, and the routing of every one ended undecided within its 10 units on a
+  whole-cell model of 594,168 variables and 2,431,415 constraints, whose build alone is charged 122
+  units.
 - tc_aoi22_inv is not solved. Its exploration was stopped after 2,446 CPU s, before it ended, and
   a status is written only at the end of a run, so the table has no row for it.
 - tc_mux2 and tc_xor2 (12 devices each) were stopped the same way after 7,511 and 5,189 CPU s, and
   tc_maj3 was not run on this code.
-- rh_buf_1 and rh_tinv_rsr_1 kept their widths and are not proved least. Their explorations took 783
-  and 1,347 CPU s, against 740 and 1,205 s on 812030b. rh_tinv_rsr_1's undecided width now tries 40
-  placements against 21, and rh_buf_1's tries 26 as before.
+- rh_buf_1 and rh_tinv_rsr_1 kept their widths on eec5ce0 and are not proved least. Their
+  explorations took 849 and 1,368 CPU s, against 783 and 1,347 s on be44cc1. rh_tinv_rsr_1's undecided
+  width tries 40 placements, as on be44cc1, and rh_buf_1's 29 against 26.
 
 tc_nand3 and tc_nand3_reordered made the same decisions at every width and charged the same 68.777
 units, so the line order of the schematic changed nothing. Against the last landing, stopping the
 free-column proofs made the 6-device gates cheaper (tc_nand3 463 against 721 CPU s) and one site
 narrower where a gate had routed at 8 (tc_aoi21, and tc_oai21, which ran with the load charge then).
 
-Two causes are left for the next steps. Above the widths that they prove infeasible, the free-column
-proofs decide nothing on gates of 6 devices or more, so a width that does not route can only end
-undecided. The constructive hint does not keep
-gates of different nets in the two rows apart in the shared poly band: at 30 sites tc_logic34's
-hint has columns that are infeasible together, while each row's columns alone are feasible, so the
-placement model starts from a placement that it must repair. The clash was not isolated further.
+Three causes are left for the next steps. Above the widths that they prove infeasible, the
+free-column proofs decide nothing on gates of 6 devices or more, so a width that does not route can
+only end undecided. Once a placement of tc_logic34 or the flip-flop is cut, the placement model of
+70,000 to 80,000 variables seldom finds the next within its 5 units, because the hint that it starts
+from is the placement just cut.
+
+The third is routing room, and it is what stops the flip-flop. Metal2 runs only up and down on the
+block's tracks, so every net that crosses a column does it in Metal1, on the poly band, or not at all.
+A supply strip's path to its rail closes the rows on its side of the band, and a contact strip leaves
+no room for another net's vertical Metal1 within 4 columns of it. Where an N supply strip and a P
+supply strip stand within 4 columns of each other, only the two gap rows pass, and a gate contact
+there closes those too. The flip-flop's CN and CP run from the clock inverters through the master to
+the slave, and with m1, m2 and m2mid they are five nets across the master's RSR inverter. We took
+the sized flip-flop's placement at 38 sites from a trial version of the hint, which also turned each
+trail to face the stages that its end nets reach and to follow the N row's gate order and was not
+kept, and routed it on ``RouteModel`` with nets left out. Every one of the 23 nets routed on its own,
+and with any single net left out the rest was still proved unroutable. Leaving nets out one at a time
+for as long as the rest stayed unroutable left m1, m2, m2mid, CN and CP. Without CN or CP those five
+routed, and without m1, m2 or m2mid they ended undecided within 10 units. There the VDD strip that
+ends the master's RSR inverter and the VSS strip that starts the slave's tristate stand 3 columns
+apart. The sized flip-flop's hint of eec5ce0, with every break between units widened from 14 to 21
+columns and built at 52 sites, was also proved unroutable. With inv_1 widths on every device, before
+the sizing, the hint fitted 34 sites, and the first two placements of that width were proved
+unroutable in about 4 units each before the placement model found no third (283 CPU s). A hint that keeps supply strips of the two rows apart where more nets pass
+than the gap rows hold was tried once and pushed the slave's P row 40 columns to the right, and it was
+not kept. The next step is a router with more than two through rows wherever supply strips meet,
+which is a change to the template or to the Metal2 rule and goes to review first.

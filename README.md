@@ -10,7 +10,9 @@ This release holds the row template, the generator, the RSR and plain stacked in
 (rh_inv_rsr_1, rh_inv_stack_1), the RSR buffer (rh_buf_1), the RSR tristate inverter
 (rh_tinv_rsr_1) and the fill cells (rh_fill_1, _2, _4, _8), with their LEF, Liberty at
 typ_1p20V_25C and slow_1p08V_125C, and Verilog. The central block places and routes every one of
-them with OpenROAD-flow-scripts on our own platform. What is not met yet is listed in signoff/pending.
+them with OpenROAD-flow-scripts on our own platform. The low-delay RSR flip-flop (rh_dff_rsrld_1) is
+sized on its schematic but not drawn yet, because the generator routes it at no width
+(doc/generator.rst). What is not met yet is listed in signoff/pending.
 
 ## Commands
 
@@ -18,14 +20,17 @@ Both commands do all of their own set-up on a fresh machine, from the project's 
 
 | command | what it does |
 |---|---|
-| `make` | creates a virtual environment under build/venv with the pinned packages of requirements.txt, builds every cell from cells/ at its recipe width into build/gds and build/lef, extracts them with `signoff extract` and characterises them into build/lib and build/verilog |
-| `make check` | runs the unit tests, builds and characterises every cell from source, checks that each cell built at its recipe width repeats the exploration in cells/widths.toml, writes the flow platform to build/platform, places and routes the central block under build/blocks/central and runs `signoff run signoff/central.toml` |
+| `make` | creates a virtual environment under build/venv with the pinned packages of requirements.txt, builds every cell from cells/ at its recipe width into build/gds and build/lef, extracts them with `signoff extract` and characterises the cells of signoff/central.toml into build/lib and build/verilog |
+| `make check` | runs the unit tests, builds and characterises every cell from source, checks that each cell built at its recipe width repeats the exploration in cells/widths.toml, writes the flow platform to build/platform, places and routes the central block under build/blocks/central and runs `signoff run` on every configuration in signoff/, failing if any run fails |
 
 `make views` copies the built LEF, Liberty and Verilog into views/, where they are committed. `make
 blocks` writes the platform and places and routes the central block (doc/blocks.rst). `make
 redraw` draws the cells again from their saved solutions without solving. `make explore` searches
 every cell from its least width under build/explore and writes cells/widths.toml, from which the
-recipes take their widths (doc/generator.rst). It is run again after any change to the generator.
+recipes take their widths (doc/generator.rst). It is run again after any change to the generator. A
+cell whose exploration routed no width is not searched again by the build, and gets a status but no
+views. `make dff-compare` simulates the flip-flop's schematic beside the kit's sg13g2_dfrbpq_1 and
+writes the D-to-Q figures to build/dff-compare (doc/cells.rst).
 The build runs as many cells at once as there are cores.
 
 ## Tools the project needs
