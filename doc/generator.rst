@@ -768,7 +768,9 @@ The generator's targets on two cores are missed:
   fits, the width tried 15 placements until its 360 units ran out (2,885 CPU s). Each placement was
   found at its first solve, and the routing of every one ended undecided within its 10 units on a
   whole-cell model of 594,168 variables and 2,431,415 constraints, whose build alone is charged 122
-  units.
+  units. These were no near misses. Routed in its windows with 100 units, the first of those
+  placements, and the hint's own placement at 40 and at 46 sites, were each proved unroutable within
+  7 to 9 units.
 - tc_aoi22_inv is not solved. Its exploration was stopped after 2,446 CPU s, before it ended, and
   a status is written only at the end of a run, so the table has no row for it.
 - tc_mux2 and tc_xor2 (12 devices each) were stopped the same way after 7,511 and 5,189 CPU s, and
@@ -784,9 +786,11 @@ narrower where a gate had routed at 8 (tc_aoi21, and tc_oai21, which ran with th
 
 Three causes are left for the next steps. Above the widths that they prove infeasible, the
 free-column proofs decide nothing on gates of 6 devices or more, so a width that does not route can
-only end undecided. Once a placement of tc_logic34 or the flip-flop is cut, the placement model of
-70,000 to 80,000 variables seldom finds the next within its 5 units, because the hint that it starts
-from is the placement just cut.
+only end undecided. After its cuts the placement model of 70,000 to 90,000 variables may find no
+next placement within its 5 units, because every solve starts from the same constructive hint, which
+the cuts may already exclude.
+tc_logic34 at 30 sites stopped so after 4 placements and the flip-flop's first sizing at 34 sites
+after 2, while the sized flip-flop at 40 sites found 15.
 
 The third is routing room, and it is what stops the flip-flop. Metal2 runs only up and down on the
 block's tracks, so every net that crosses a column does it in Metal1, on the poly band, or not at all.
