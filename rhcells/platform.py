@@ -9,8 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .characterise import CharacteriseError
-from .characterise.liberty import read_library
+from .libertyfile import LibertyError, read_library
 
 SITE = "RhCoreSite"
 LIBRARY = "rh_sg13g2"
@@ -156,7 +155,7 @@ def site_text(path):
 def check_liberty(path, cells):
     try:
         library = read_library(path)
-    except CharacteriseError as error:
+    except LibertyError as error:
         raise PlatformError(str(error)) from None
     found = {cell.args[0] for cell in library.all("cell") if cell.args}
     missing = [name for name in cells if name not in found]

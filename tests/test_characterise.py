@@ -18,12 +18,13 @@ import rhcells.characterise.__main__ as command
 from rhcells.characterise import CharacteriseError, write_whole
 from rhcells.characterise import verilog as verilog_module
 from rhcells.characterise.deck import SETTLED_SHARE, build_job, expected_keys, window_length
-from rhcells.characterise.liberty import Group, interpolate, library_name, library_text, read_library, table_values
+from rhcells.characterise.liberty import library_name, library_text
 from rhcells.characterise.logic import Function
 from rhcells.characterise.run import Figures, figures, parse_output
 from rhcells.characterise.setup import (LOADS_PF, SLEW_LOWER, SLEW_UPPER, SLEWS_NS, CellInfo, cell_info,
                                         netlist_ports, read_corners)
 from rhcells.characterise.verilog import verilog_text
+from rhcells.libertyfile import Group, LibertyError, interpolate, read_library, table_values
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -606,29 +607,10 @@ def test_own_liberty_reads_back(tmp_path, typical):
     assert library.one("cell", "tc_fill").attributes["is_filler_cell"] == "true"
 
 
-@pytest.mark.parametrize("text, message", [
-    ("library (x) {\n  cell (a) {\n    area : 1;\n  }\n", "a group is not closed"),
-    ("library (x) {\n  cell (a) {\n  }\n}\n}\n", "a '}' too many"),
-    ('library (x) {\n  cell (a) {\n    values ("1, 2"\n  }\n}\n', "'values \\(' is not closed"),
-    ("library (x) {\n}\nlibrary (y) {\n}\n", "holds 2 library groups"),
-    ("cell (a) {\n}\n", "holds 0 library groups"),
-])
-def test_garbled_liberty_fails(tmp_path, text, message):
-    path = tmp_path / "garbled.lib"
-    path.write_text(text)
-    with pytest.raises(CharacteriseError, match=f"{re.escape(str(path))}: {message}"):
-        read_library(path)
-
-
-def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="no Liberty file"):
-        read_library(tmp_path / "nokit.lib")
-
-
 def test_table_that_does_not_fit_its_indices_fails():
     table = synthetic_table()
     table.attributes["values"] = table.attributes["values"][:-1]
-    with pytest.raises(CharacteriseError, match="values do not fit the indices"):
+    with pytest.raises(LibertyError, match="values do not fit the indices"):
         table_values(table)
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from rhcells.characterise import CharacteriseError
 from rhcells.characterise.compare import fanout_delay, main, row
-from rhcells.characterise.liberty import read_library
+from rhcells.libertyfile import LibertyError, read_library
 
 CASES = Path(__file__).parent / "cases"
 KIT_TYPICAL = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -38,7 +38,7 @@ def test_kit_inverter_in_place():
 
 
 def test_missing_pin_fails():
-    with pytest.raises(CharacteriseError, match="no pin B"):
+    with pytest.raises(LibertyError, match="no pin B"):
         fanout_delay(read_library(CASES / "tc_linear.lib"), "tc_inv", input_pin="B")
 
 
@@ -64,7 +64,7 @@ def test_kit_tristate_in_place():
 
 
 def test_tristate_without_z_fails():
-    with pytest.raises(CharacteriseError, match="no pin Z"):
+    with pytest.raises(LibertyError, match="no pin Z"):
         row(read_library(CASES / "tc_linear.lib"), "tc_inv", "Z")
 
 

@@ -13,12 +13,13 @@ from test_characterise import (CASES, HAND_POINTS, LIMITS, ROOT, characterise_fi
 
 from rhcells.characterise import CharacteriseError, write_whole
 from rhcells.characterise.deck import SETTLED_SHARE, build_job, expected_keys, window_edges
-from rhcells.characterise.liberty import library_name, library_text, read_library, table_values
+from rhcells.characterise.liberty import library_name, library_text
 from rhcells.characterise.logic import Function
 from rhcells.characterise.run import Figures, figures, parse_output
 from rhcells.characterise.setup import (CAPACITANCE_POINT, LOADS_PF, SLEW_LOWER, SLEW_UPPER, SLEWS_NS, VERILOG_POINT,
                                         CellInfo, cell_info, read_corners)
 from rhcells.characterise.verilog import verilog_text
+from rhcells.libertyfile import read_library, table_values
 
 # tc_switch_tinv; each pull network is its data switch and a 1 Ohm enable switch in series
 PULL_UP_OHMS = 4e3 + 1

@@ -14,6 +14,7 @@ from .run import figures, run_deck
 from .setup import cell_info, read_corners, workers
 from .verilog import verilog_text
 from ..build import BuildError, SOLVED, cell_names, read_status
+from ..libertyfile import LibertyError
 from ..platform import PlatformError, library_cells
 
 VERILOG_NAME = "rh_sg13g2.v"
@@ -120,7 +121,7 @@ def main(argv=None):
             if others:
                 print(f"not in {args.configuration}, not characterised: {', '.join(others)}")
         code = characterise(names, args.cells_dir, args.out, args.limits, pdk_root, max(1, args.jobs))
-    except (CharacteriseError, BuildError) as error:
+    except (CharacteriseError, LibertyError, BuildError) as error:
         print(f"error: {error}", file=sys.stderr)
         code = 1
     print(f"characterisation: {time.time() - start:.0f} s wall")

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import CharacteriseError
-from .liberty import interpolate, read_library
+from ..libertyfile import LibertyError, interpolate, read_library
 
 FANOUT = 4
 # the fanout-of-4 slew is found by repeated look-up from the smallest index, a fixed number of times
@@ -70,7 +70,7 @@ def main(argv=None):
     try:
         rows = [row(read_library(args.ours), name, output) for name in names]
         rows.append(row(read_library(kit), reference, output))
-    except CharacteriseError as error:
+    except (CharacteriseError, LibertyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"{'cell':16} {'area um2':>9} {'FO4 ps':>8} {'slew ps':>8} {'A fF':>7} {'leak pW':>8}"

@@ -1,9 +1,10 @@
 """Verilog models whose specify delays are read from the typical Liberty."""
 
 from . import CharacteriseError
-from .liberty import GENERATOR, read_library, table_values
+from .liberty import GENERATOR
 from .logic import Function
 from .setup import VERILOG_POINT
+from ..libertyfile import read_library, table_values
 
 # delays of a path to a three-state output, in the order of a six-value specify delay:
 # 0-1, 1-0, 0-z, z-1, 1-z, z-0
