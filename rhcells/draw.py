@@ -137,6 +137,9 @@ class Drawing:
         for column, row, net in solution.metal2_edges:
             x = tp.X_STEP * column
             self.wire(net, box(x - METAL2_HALF, ROWS[row] - METAL2_CAP, x + METAL2_HALF, ROWS[row + 1] + METAL2_CAP), "Metal2")
+        for column, row, net in solution.metal2_across:
+            x, y = tp.X_STEP * column, ROWS[row]
+            self.wire(net, box(x, y - METAL2_HALF, x + tp.METAL2_PITCH, y + METAL2_HALF), "Metal2")
 
     def nets_and_pins(self):
         shorts = kdb.Region()

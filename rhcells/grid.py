@@ -48,6 +48,13 @@ assert METAL2_CAP >= value("V1.a") // 2 + value("M2.c1")
 assert (tp.TRACK_PITCH + 2 * METAL2_CAP) * value("M2.a") >= value("M2.d")
 # other nets on one track, in rows, with both ends' caps drawn (M2.b)
 METAL2_APART = next(rows for rows in range(1, 10) if rows * tp.TRACK_PITCH - 2 * METAL2_CAP >= value("M2.b"))
+# Every Metal2 node is drawn with its caps along the track, so a Via1 keeps M2.c1 along the track on
+# the first and last tracks too, and Metal2 stays half of M2.b from the cell side (abutment). Horizontal
+# Metal2 of two nets on neighbouring tracks of one row keeps M2.b without caps.
+assert tp.METAL2_OFFSET - METAL2_HALF >= steps(value("M2.b"), 2)
+assert tp.METAL2_PITCH - 2 * METAL2_HALF >= value("M2.b")
+# other nets' Metal1 nodes this many columns from a Via1 on its row break M1.b against its pad
+PAD_REACH = max(k for k in range(1, 10) if k * tp.X_STEP - value("M1.a") // 2 - VIA_PAD[0] < value("M1.b"))
 
 # A contact strip with a single Cont meets M1.d only with more Metal1: a run this many columns
 # along its track, or a wire to the next track.

@@ -27,6 +27,9 @@ WEIGHT_VIA = 100
 # a net's window reaches one site past its outermost terminals
 WINDOW_MARGIN = tp.SITE_WIDTH // tp.X_STEP
 
+# horizontal Metal2 between neighbouring tracks in the flat cells
+HORIZONTAL_METAL2 = True
+
 
 @dataclass
 class Solution:
@@ -45,17 +48,19 @@ class Solution:
     rail_edges: list = field(default_factory=list)    # (column, net)
     metal2: dict = field(default_factory=dict)        # (column, row index) -> net
     metal2_edges: list = field(default_factory=list)  # (column, row index, net) to row + 1
+    metal2_across: list = field(default_factory=list) # (column, row index, net) to the next track
     vias: list = field(default_factory=list)          # (column, row index, net)
     access: list = field(default_factory=list)        # (column, row index, net)
     counts: dict = field(default_factory=dict)
 
 
 class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
-    def __init__(self, cell, recipe, sites, placement=None, margin=WINDOW_MARGIN):
+    def __init__(self, cell, recipe, sites, placement=None, margin=WINDOW_MARGIN, horizontal_metal2=HORIZONTAL_METAL2):
         self.cell = cell
         self.recipe = recipe
         self.sites = sites
         self.placement = placement
+        self.horizontal_metal2 = horizontal_metal2
         self.width = sites * tp.SITE_WIDTH
         self.columns = self.width // tp.X_STEP
         self.m = cp_model.CpModel()
@@ -74,6 +79,7 @@ class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
         self._band()
         self._contacts()
         self._pins()
+        self._pad_slots()
         self._anchors()
         self._flow()
         self._redundant()
@@ -291,7 +297,7 @@ class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
                 m.AddBoolOr(incident + [literal.Not()])
 
     def _objective(self):
-        metal2 = sum(self.m2_edge.values()) if self.m2_edge else 0
+        metal2 = sum(self.m2_edge.values()) + sum(self.m2_across.values()) if self.m2_edge or self.m2_across else 0
         vias = sum(self.via.values()) if self.via else 0
         contacts = sum(self.gate_contact.values()) if self.gate_contact else 0
         wire = sum(self.h_edge.values()) + sum(self.v_edge.values()) + sum(self.rail_edge.values())
@@ -423,6 +429,10 @@ class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
         for (column, row, net), literal in self.m2_edge.items():
             if value_of(literal) and kept(net, self.m2_id[(column, row)], self.m2_id[(column, row + 1)]):
                 solution.metal2_edges.append((column, row, net))
+        step = tp.METAL2_PITCH // tp.X_STEP
+        for (column, row, net), literal in self.m2_across.items():
+            if value_of(literal) and kept(net, self.m2_id[(column, row)], self.m2_id[(column + step, row)]):
+                solution.metal2_across.append((column, row, net))
         for (column, row, net), literal in self.via.items():
             if value_of(literal) and kept(net, self.m2_id[(column, row)], self.node_id[(column, row)]):
                 solution.vias.append((column, row, net))

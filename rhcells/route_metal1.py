@@ -185,8 +185,11 @@ class Metal1Layer:
                 self.edges[net].append((self.terminal_node[(left, "right")], self.terminal_node[(right, "left")], joined))
 
     def _single_contact_area(self, here, column, row, net):
-        """A strip with one Cont needs a wire to the next track or a run along its own (M1.d)."""
+        """A strip with one Cont needs a wire to the next track, a run along its own or, on the row
+        next to its rail, the rail itself (M1.d)."""
         options = [self.v_edge.get((column, row, net)), self.v_edge.get((column, row - 1, net))]
+        if (net, row) in (("VSS", 0), ("VDD", len(ROWS) - 1)):
+            options.append(self.rail_edge.get((column, net)))
         for start in range(column - grid.SINGLE_RUN, column + 1):
             run = [self.h_edge.get((start + step, row, net)) for step in range(grid.SINGLE_RUN)]
             if all(edge is not None for edge in run):

@@ -156,7 +156,7 @@ def in_windows(cell, recipe, placement, routed, ledger, counts, attempt):
 
 
 def metal2_edges(solution):
-    return len(solution.metal2_edges)
+    return len(solution.metal2_edges) + len(solution.metal2_across)
 
 
 def new_attempt(tried, placement, status, spent, purpose=None):

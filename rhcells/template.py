@@ -21,8 +21,6 @@ TIE_OFFSET = 240
 # device regions
 N_REGION = (SUB_BAR_PSD[1] + value("pSD.j"), 1980)
 P_REGION = (2640, WELL_BAR[0] - value("pSD.d1") - value("pSD.i"))
-N_ALIGN_TOP = 1830
-P_ALIGN_BOTTOM = 2790
 
 # wells and implant
 NWELL = (2310, WELL_BAR[1] + value("NW.e"))
@@ -43,6 +41,13 @@ GATE_PITCH_CONTACTED = 560
 GATE_PITCH_PLAIN = 320
 CONTACT_OFFSET = 280
 
+# NMOS are drawn from the bottom and PMOS from the top, so that their contacts take the Metal1 rows
+# next to the rails and the supply strips stay short
+CONTACT_REACH = value("Cnt.a") // 2 + value("Cnt.c")
+N_ALIGN_BOTTOM = TRACK_ROWS[0] - CONTACT_REACH
+P_ALIGN_TOP = TRACK_ROWS[-1] + CONTACT_REACH
+assert N_REGION[0] <= N_ALIGN_BOTTOM and P_ALIGN_TOP <= P_REGION[1]
+
 
 def track_columns(width):
     """Metal2 tracks inside a cell, as x in nm."""
@@ -55,16 +60,11 @@ def tie_columns(width):
 
 def contact_rows(kind, device_width):
     """Track rows that carry the diffusion contacts of a device of this width."""
-    half = value("Cnt.a") // 2
-    enclosure = value("Cnt.c")
-    if kind == "n":
-        bottom, top = N_ALIGN_TOP - device_width, N_ALIGN_TOP
-    else:
-        bottom, top = P_ALIGN_BOTTOM, P_ALIGN_BOTTOM + device_width
+    bottom, top = activ_span(kind, device_width)
     region = N_REGION if kind == "n" else P_REGION
     if bottom < region[0] or top > region[1]:
         raise ValueError(f"a {kind}-device of width {device_width} nm does not fit its region {region}")
-    rows = [y for y in TRACK_ROWS if y - half - enclosure >= bottom and y + half + enclosure <= top]
+    rows = [y for y in TRACK_ROWS if y - CONTACT_REACH >= bottom and y + CONTACT_REACH <= top]
     if not rows:
         raise ValueError(f"a {kind}-device of width {device_width} nm has no room for a contact")
     return rows
@@ -72,8 +72,8 @@ def contact_rows(kind, device_width):
 
 def activ_span(kind, device_width):
     if kind == "n":
-        return N_ALIGN_TOP - device_width, N_ALIGN_TOP
-    return P_ALIGN_BOTTOM, P_ALIGN_BOTTOM + device_width
+        return N_ALIGN_BOTTOM, N_ALIGN_BOTTOM + device_width
+    return P_ALIGN_TOP - device_width, P_ALIGN_TOP
 
 
 def coordinates():
@@ -84,7 +84,7 @@ def coordinates():
         "psd_overhang": PSD_OVERHANG,
         "gate_contact_y": GATE_CONTACT_Y, "track_pitch": TRACK_PITCH,
         "metal2_pitch": METAL2_PITCH, "metal2_offset": METAL2_OFFSET,
-        "n_align_top": N_ALIGN_TOP, "p_align_bottom": P_ALIGN_BOTTOM,
+        "n_align_bottom": N_ALIGN_BOTTOM, "p_align_top": P_ALIGN_TOP,
     }
     for name, pair in [("sub_bar", SUB_BAR), ("sub_bar_psd", SUB_BAR_PSD), ("well_bar", WELL_BAR),
                        ("n_region", N_REGION), ("p_region", P_REGION), ("nwell", NWELL),

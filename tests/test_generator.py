@@ -29,11 +29,18 @@ def on_track(x):
 
 
 def via_and_metal2(region, gds):
-    """Via1 and Metal2 centres of one GDS; fails on a file with no Via1."""
+    """Via1 centres of one GDS and its Metal2 off the tracks and rows; fails on a file with no Via1."""
     vias = centres(region(gds, "Via1"))
     if not vias:
         raise ValueError(f"{gds}: no Via1 shapes")
-    return vias, centres(region(gds, "Metal2"))
+    metal2 = region(gds, "Metal2")
+    frame = metal2.bbox().enlarged(tp.METAL2_PITCH, tp.METAL2_PITCH)
+    lanes = kdb.Region()
+    for x in range(tp.METAL2_OFFSET, frame.right, tp.METAL2_PITCH):
+        lanes.insert(kdb.Box(x - grid.METAL2_HALF, frame.bottom, x + grid.METAL2_HALF, frame.top))
+    for y in tp.TRACK_ROWS:
+        lanes.insert(kdb.Box(frame.left, y - grid.METAL2_HALF, frame.right, y + grid.METAL2_HALF))
+    return vias, metal2 - lanes
 
 
 def gate_gaps(region, gds):
@@ -81,15 +88,33 @@ def metal2_gds(tmp_path_factory):
 
 
 def test_metal2_and_via1_on_tracks(built, region, metal2_gds):
-    vias, metal2 = via_and_metal2(region, metal2_gds)
+    vias, stray = via_and_metal2(region, metal2_gds)
 
-    assert metal2
+    assert not region(metal2_gds, "Metal2").is_empty()
     assert all(on_track(point.x) and point.y % tp.TRACK_PITCH == 0 for point in vias)
-    assert all(on_track(point.x) for point in metal2)
+    assert stray.is_empty()
 
     for gds in sorted((built.out / "gds").glob("*.gds")):
         assert all(on_track(point.x) and point.y % tp.TRACK_PITCH == 0 for point in centres(region(gds, "Via1")))
-        assert all(on_track(point.x) for point in centres(region(gds, "Metal2")))
+        if not region(gds, "Via1").is_empty():
+            assert via_and_metal2(region, gds)[1].is_empty()
+
+
+def test_metal2_off_its_lanes_is_found(region, tmp_path):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tc_lanes")
+    via, metal2 = layout.layer(19, 0), layout.layer(10, 0)
+    cell.shapes(via).insert(kdb.Box(145, 745, 335, 935))
+    cell.shapes(metal2).insert(kdb.Box(140, 685, 340, 1415))
+    cell.shapes(metal2).insert(kdb.Box(240, 740, 720, 940))
+    path = tmp_path / "lanes.gds"
+    layout.write(str(path))
+    assert via_and_metal2(region, path)[1].is_empty()
+
+    cell.shapes(metal2).insert(kdb.Box(480, 1000, 680, 1200))
+    layout.write(str(path))
+    assert not via_and_metal2(region, path)[1].is_empty()
 
 
 def test_track_check_fails_on_bad_input(built, region, tmp_path):
@@ -186,7 +211,7 @@ def write_gates(path, xs):
     layout.dbu = 0.001
     cell = layout.create_cell("tc_gates")
     activ, poly = layout.layer(1, 0), layout.layer(5, 0)
-    for bottom, top in ((1090, 1830), (2790, 3910)):
+    for bottom, top in (tp.activ_span("n", 740), tp.activ_span("p", 1120)):
         cell.shapes(activ).insert(kdb.Box(0, bottom, 4000, top))
         for x in xs:
             cell.shapes(poly).insert(kdb.Box(x, bottom - 180, x + 130, top + 180))

@@ -122,9 +122,10 @@ def test_contact_to_gate(mix_place, placement_outcome):
     assert outcome(mix_place, placed(mix_place, closer, flips=False)) == "INFEASIBLE"
 
 
-# Metal1 spacing, on the lowest track at a column where the pins keep their access points
+# Metal1 spacing, on the free track above the NMOS contacts, at a column where the pins keep their
+# access points
 
-METAL1_BASE = (9, 0)
+METAL1_BASE = (9, 2)
 
 
 @pytest.mark.parametrize("left, right", [("A", "Y"), ("Y", "A")])
@@ -196,6 +197,8 @@ def test_access_point_takes_own_metal2(mix):
 # Via1 enclosure
 
 def test_via_landings_stay_inside_the_cell(mix):
+    # a run along the row fits only away from the sides; a via on the other tracks lands on a
+    # vertical wire of its net (tests/test_routing_room.py)
     assert LANDING_HALF == 3
     side_space = value("M1.b") // 2
     half_wire = value("M1.a") // 2
@@ -207,9 +210,11 @@ def test_via_landings_stay_inside_the_cell(mix):
             fits.add(column)
 
     assert fits == {9, 15}
-    assert {column for column, _, _ in mix.via} == fits
-    for column, row, _ in mix.via:
-        assert all((column + offset, row) in mix.use for offset in range(-LANDING_HALF, LANDING_HALF + 1))
+    assert {column for column, _, _ in mix.via} == {column for column, _ in mix.m2}
+    for column in fits:
+        assert all((column + offset, 3) in mix.use for offset in range(-LANDING_HALF, LANDING_HALF + 1))
+    for column in {column for column, _ in mix.m2} - fits:
+        assert not all((column + offset, 3) in mix.use for offset in range(-LANDING_HALF, LANDING_HALF + 1))
 
 
 @pytest.mark.parametrize("column, net, other, spot", [
