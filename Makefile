@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS ?=
 
-.PHONY: all venv cells widths explore extract characterise dff-compare redraw views platform blocks test signoff check clean
+.PHONY: all venv cells widths explore extract characterise dff-compare redraw views platform blocks test rule-cases signoff check clean
 
 all: characterise
 
@@ -58,6 +58,10 @@ blocks: platform
 test: venv
 	@start=$$(date +%s); $(PY) -m pytest -q -n 2 tests; status=$$?; echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# the routing rules' limit cases, drawn and put through the kit's DRC, abutment, LVS and LEF checks
+rule-cases: venv
+	@start=$$(date +%s); $(PY) tests/rule_cases.py build/rule-cases && signoff run tests/cases/rule_cases.toml --only drc,abutment,lvs,lef; status=$$?; echo "stage rule cases: $$(( $$(date +%s) - start )) s"; exit $$status
+
 # central first and whole, then the flip-flop's staging while it exists, then the library once central
 # has passed or is open; any run that fails fails the target
 signoff:
@@ -70,7 +74,7 @@ signoff:
 	fi; \
 	echo "stage sign-off: $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: test widths blocks signoff
+check: test rule-cases widths blocks signoff
 
 clean:
-	rm -rf build/gds build/lef build/lib build/verilog build/characterise build/signoff build/extracted build/platform build/blocks
+	rm -rf build/gds build/lef build/lib build/verilog build/characterise build/signoff build/extracted build/platform build/blocks build/rule-cases

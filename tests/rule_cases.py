@@ -1,0 +1,107 @@
+"""Draws the routing rules' limit cases for the kit's DRC: python tests/rule_cases.py OUT."""
+
+import dataclasses
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rhcells import build, draw, grid, lef  # noqa: E402
+from rhcells import template as tp  # noqa: E402
+from rhcells.place import Placement  # noqa: E402
+from rhcells.route import RouteModel  # noqa: E402
+from rhcells.schematic import read_recipe, read_schematic  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FIRST = tp.METAL2_OFFSET // tp.X_STEP
+TRACK_STEP = tp.METAL2_PITCH // tp.X_STEP
+ROW = 4
+
+
+def edge_via(model):
+    """A Via1 on the first track, landed on a vertical wire, with horizontal Metal2 to the next track."""
+    fixed = [(edge, 0) for (column, row, net), edge in model.v_edge.items() if row == grid.GAP_LOW and net == "Y"]
+    fixed += [(model.via[(FIRST, 2, "Y")], 1), (model.m2_across[(FIRST, 2, "Y")], 1), (model.v_edge[(14, 1, "Y")], 1)]
+    return fixed + [(model.h_edge[(column, 2, "Y")], 1) for column in range(FIRST, 14)]
+
+
+def pad_space(model):
+    """Another net's Metal1 one column past the reach of a Via1 pad."""
+    return [(model.via[(FIRST, ROW, "A")], 1), (model.v_edge[(FIRST, ROW, "A")], 1),
+            (model.use[(FIRST + grid.PAD_REACH + 1, ROW)]["Y"], 1)]
+
+
+def strip_slot(model):
+    """A Via1 pad six columns from a same-net strip with one Cont."""
+    (_, column, _, rows), = [key for key in model.contact_at if key[0] == "n" and key[2] == "Y"]
+    return [(model.via[(column + 6, rows[0], "Y")], 1)]
+
+
+def rail_strip(model):
+    """A VSS strip with one Cont whose only Metal1 is its way to the rail."""
+    (_, column, _, _), = [key for key in model.contact_at if key[0] == "n" and key[2] == "VSS"]
+    fixed = [(model.rail_edge[(column, "VSS")], 1), (model.v_edge[(column, 0, "VSS")], 0)]
+    return fixed + [(edge, 0) for (c, row, net), edge in model.h_edge.items() if net == "VSS" and row == 0]
+
+
+def across_one_row(model):
+    """Horizontal Metal2 of two nets on one row, one track apart."""
+    return [(model.m2_across[(FIRST, ROW, "A")], 1), (model.m2_across[(FIRST + 2 * TRACK_STEP, ROW, "Y")], 1)]
+
+
+def across_two_rows(model):
+    """Horizontal Metal2 of two nets over the same tracks, METAL2_APART rows apart."""
+    return [(model.m2_across[(FIRST, ROW, "A")], 1), (model.m2_across[(FIRST, ROW + grid.METAL2_APART, "Y")], 1)]
+
+
+MIX = {"XMN1": (8, False), "XMN2": (12, False), "XMP1": (8, False), "XMP2": (15, False)}
+MIX_SHARES = [("XMN1", "XMN2", False), ("XMP1", "XMP2", True)]
+
+# name, source case, sites, devices, shares, fixed literals
+RULE_CASES = [
+    ("tc_room_edge_via", "tc_inv", 4, {"XMN": (10, False), "XMP": (10, False)}, [], edge_via),
+    ("tc_room_pad_space", "tc_mix", 4, MIX, MIX_SHARES, pad_space),
+    ("tc_room_strip_slot", "tc_one_contact", 4, {"XMN": (11, False), "XMP": (11, False)}, [], strip_slot),
+    ("tc_room_rail_strip", "tc_one_contact", 4, {"XMN": (10, False), "XMP": (10, False)}, [], rail_strip),
+    ("tc_room_across_one_row", "tc_mix", 4, MIX, MIX_SHARES, across_one_row),
+    ("tc_room_across_two_rows", "tc_mix", 4, MIX, MIX_SHARES, across_two_rows),
+]
+
+
+def draw_case(name, source, sites, devices, shares, literals, out):
+    cell = read_schematic(CASES / f"{source}.spice")
+    recipe = read_recipe(CASES / f"{source}.toml")
+    model = RouteModel(cell, recipe, sites, Placement(sites, dict(devices), list(shares)), margin=4 * sites * 6)
+    for literal, value in literals(model):
+        model.m.Add(literal == value)
+    # Draw every piece of the solve, those that reach no terminal included, so that the limit case
+    # itself is drawn even where it joins nothing.
+    everything = set(range(1, model.node_count + 1))
+    model._reached = lambda solver: {net: everything for net in model.anchor}
+    status, solution, _ = model.solve((20.0, 0.5), 1, 1)
+    if status not in build.SOLVED:
+        raise RuntimeError(f"{name}: the routing with its limit case fixed is {status}")
+    renamed = dataclasses.replace(cell, name=name)
+    layout = draw.draw(renamed, solution)
+    build.save_layout(layout, out / "gds" / f"{name}.gds")
+    (out / "lef" / f"{name}.lef").write_text(lef.cell_lef(layout, renamed, recipe))
+    netlist = (CASES / f"{source}.spice").read_text().replace(source, name)
+    (out / "cells" / f"{name}.spice").write_text(netlist)
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python tests/rule_cases.py OUT", file=sys.stderr)
+        return 2
+    out = Path(argv[0])
+    for folder in ("gds", "lef", "cells"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for case in RULE_CASES:
+        draw_case(*case, out)
+        print(f"{case[0]}: drawn")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
