@@ -12,9 +12,13 @@ changed plan. The seven rows after those come from a review of recipe widths
 and the flip-flop's staging (findings 14 to 17) and from three single-reviewer
 readings of the generator rows that the plan added for cells past ten devices
 (findings 18 to 20), each reviewer seeing only the requirements and the plan.
-The last seven come from a review of the placement steps as built, by one
-reviewer who saw only the requirements, the plan and the generator document's
-account of the change.
+The seven after those come from a review of the placement steps as built, by
+one reviewer who saw only the requirements, the plan and the generator
+document's account of the change. The last nine come from two readings of the
+plan after its routing room (diffusions at the rails, Metal2 both ways) and
+composed cells were written, each by one reviewer who saw only the
+requirements and the plan, and from one probe of the flip-flop's stages
+(findings 21 to 29).
 Nothing was simulated for the TDC rows because the TDC cells do not exist yet.
 
 The table records no results. Its last column names the test or run that
@@ -153,3 +157,39 @@ row of the pending list that stands for it.
      - low
      - The device sort key sorts each device's drain and source, and the hint and the chains iterate over lists and insertion-ordered dictionaries only, never over sets.
      - ``make widths`` compares the exploration and a later build, which run in separate interpreters with different hash seeds, and requires equal GDS.
+   * - Horizontal Metal2 that ends in a Via1 on a cell's first or last track fails abutment. On a 0.20 um wire M2.c1 puts the via's 0.05 um end caps along the wire, so the Metal2 ends 0.095 um from the cell side, and two such ends meet 0.19 um apart against M2.b's 0.21.
+     - high
+     - Every Metal2 node is drawn with its caps along the track, so a Via1 takes its end caps along the track on every track and no Metal2 edge comes closer than 0.14 um to a cell side (half of M2.b is 0.105). ``rhcells/grid.py`` asserts both margins from the rule values.
+     - ``make rule-cases`` in ``make check``: tc_room_edge_via, a Via1 on the first track landed on a vertical wire with horizontal Metal2 to the next track, passes signoff's drc and its abutment check, which abuts it with itself in every flip. ``tests/test_routing_room.py`` checks the drawn caps and the side clearance on the same routing, with cases that fail.
+   * - The stage pins of a composed cell stay ports after flattening, so the kit's extraction sees twelve ports on the flip-flop against the schematic's five, and a stage placed twice puts one label on two nets.
+     - high
+     - Composed drawings keep pin purpose and labels only on the cell's own ports.
+     - Comes with the composed cells (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
+   * - A port that reaches two stages cannot be joined, because every access point of a cell pin was kept free and the routing between stages could place a via only at access points.
+     - high
+     - Such a port is routed like any shared net, and two of its access points stay free for the block.
+     - Comes with the composed cells (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
+   * - The CI budget counts no sequential characterisation and no study rows: some 13 CPU minutes a flip-flop for tt and ss, 65 for the five sequential cells, against a characterisation line of 24.
+     - high
+     - The characterisation and sign-off lines are set again from timed runs of the first flip-flop's Liberty and of its study rows, and the work is cut only in ways that leave the views unchanged.
+     - Comes with the flip-flop's timing views and the hardening study (pending rows ``unbuilt:tdc:flip_flop_delay`` and ``unbuilt:study:critical_charge``).
+   * - A composed cell gets one stage order and no room: if the order of least Metal2 length does not route, nothing cuts it and no site can be added.
+     - medium
+     - A failed or undecided routing between stages cuts that order, mirroring and spacing from the order model, which may also put empty sites between stages.
+     - Comes with the composed cells (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
+   * - Stages that use Metal2 block the routing between them. Joined as drawn, with vias only at access points, every one of seven orders of the flip-flop's stages was proved infeasible, because one stage's own Metal2 closed its track on all nine rows.
+     - high
+     - Stages are routed without Metal2 or Via1, and the routing between stages may drop a via wherever a stage pin's Metal1 carries a landing.
+     - Comes with the composed cells (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
+   * - An RSR feedback stage without Metal2 cannot keep its width: its s1 contacts end up on opposite sides of the s2fmid tie, or the chains run the same way and need 8 sites against 7.
+     - high
+     - A stage pin may be several Metal1 pieces, each a terminal that the routing between stages joins.
+     - Comes with the composed cells (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
+   * - A Via1 at any landing can break M1.b. A pad beside a same-net Metal1 run that turns up 3 to 5 columns further on, or beside a same-net strip with one Cont there, leaves a notch under 0.18 um.
+     - high
+     - In the flat model a Via1 or access pad keeps same-net vertical wires and single-Cont strips out of those columns, and other nets 6 columns away. The routing between stages takes only the crossings where that whole condition holds.
+     - ``tests/test_routing_room.py`` (pad beside a strip 3, 4 and 5 columns away on either side, 6 accepted, and the same for access pads). Drawn without the constraint, tc_one_contact with a via 3, 4 and 5 columns from its strip failed signoff's drc on M1.b, and tc_room_strip_slot at 6 columns passes it in ``make rule-cases``. The composed cells' candidates come with them.
+   * - Empty sites between stages left undrawn break NW.b and split the VDD rail.
+     - high
+     - Every empty site inside a composed cell is drawn as rh_fill_1 is.
+     - Comes with the composed cells (pending row ``unbuilt:cell:rh_dff_rsrld_1``).

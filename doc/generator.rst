@@ -84,8 +84,9 @@ Placement model
      - for each signal net and column, whether the net has terminals on both sides and whether it
        needs a Metal1 node there
      - the nets that need a node at a column, plus the extra rows of the contact strips there, fit in
-       the 9 Metal1 tracks; a strip within 4 columns (M1.b) takes its rows from every other net; a net
-       carried across a column by its poly strap needs no node there
+       the 9 Metal1 tracks and, between the first and last Metal2 track, the 5 Metal2 lanes; a strip
+       within 4 columns (M1.b) takes its rows from every other net; a net carried across a column by
+       its poly strap needs no node there
    * - chains (a restriction)
      - none of their own
      - two devices of equal width joined by an internal series node (no other diffusion terminal, no
@@ -95,9 +96,10 @@ Placement model
      - of two devices with the same type, size and nets that are in no recipe pair or chain, the first
        by name lies to the left
 
-The capacity constraint is a necessary condition for any routing, because Metal2 runs only vertically
-and every net that crosses a column must do so on Metal1 or on its strap. It removes no routable
-placement. The objective is the summed horizontal span of the signal nets' terminals, then the band
+The capacity constraint is a necessary condition for any routing, because every net that crosses a
+column must do so on Metal1, on horizontal Metal2 or on its strap. Horizontal Metal2 of two nets keeps
+two rows apart where it meets a track, so 5 of the 9 rows can carry it past one column. The constraint
+removes no routable placement. The objective is the summed horizontal span of the signal nets' terminals, then the band
 length. The band found here only shows that one exists; the router draws its own.
 
 Before the models are built the devices are sorted by type, gate net, diffusion nets, width and name,
@@ -134,22 +136,31 @@ Routing model
      - one strip per contacted diffusion, placed by the placement
      - a strip covers the contact rows of its device (Cnt.c) with 50 nm end caps (M1.c1), and keeps
        same-net vertical wires 3 to 4 columns away (M1.b notch). A strip with one Cont meets M1.d only
-       with a wire to the next track or a run of 4 columns along its own, and that run is a variable
+       with a wire to the next track, a run of 4 columns along its own or, for a supply strip on the row
+       next to its rail, the rail, and that choice is a variable
    * - poly band and gate contacts
      - band occupancy by net, gate contacts by column and net
      - as in the placement model; a gate contact takes 3 steps of poly on either side (Cnt.d) and a
        Metal1 bar across tracks 2.10 and 2.52; gate contacts 5 columns apart (Cnt.b)
    * - Via1 and Metal2
-     - Metal2 node use and edges by net on the tracks, Via1 by track, row and net
-     - a Via1 lands on 7 Metal1 nodes of its net (V1.c, V1.c1 and M1.d); Metal2 is 0.20 wide (M2.a,
-       M2.c) and ends 155 nm past its last node, which covers M2.c1 and makes a two-node piece meet
-       M2.d; pieces span two rows at least; other nets on a track keep two rows apart, because their
-       capped ends are then 0.53 um apart against M2.b, while one row leaves 0.11 um
+     - Metal2 node use by net on the track and row crossings, vertical edges along the tracks and
+       horizontal edges between neighbouring tracks, Via1 by track, row and net
+     - a Via1 pad meets M1.d as part of its Metal1 polygon, by a run of 7 nodes of its net along its
+       row or by a vertical wire of its net at its node (a contact strip of two Conts is one); other
+       nets keep 6 columns from the pad on its row (M1.b against the pad's 0.145 um half width), and
+       same-net vertical wires and single-Cont strips keep out of the 3 to 5 columns where the pad would
+       leave a notch; Metal2 is 0.20 wide (M2.a, M2.c) and every node is drawn 155 nm either way along
+       its track, which covers M2.c1 on every track and makes a two-node piece meet M2.d; pieces span
+       two nodes at least; other nets on a track keep two rows apart, because their capped ends are
+       then 0.53 um apart against M2.b, while one row leaves 0.11 um; other nets on neighbouring tracks
+       of one row are 0.28 um apart; every Metal2 edge is 0.14 um from the cell side, more than half of
+       M2.b
    * - pins
      - access points by track, row and net
      - each signal pin has two or more, each on 5 Metal1 nodes of its net centred on a Metal2 track,
        with no Metal2 of another net on that track within one row, because the block's Via1 lands a
-       Metal2 pad there (doc/blocks.rst)
+       Metal2 pad there (doc/blocks.rst), and no same-net single-Cont strip 3 to 5 columns along its
+       row
    * - connectivity
      - an integer flow per net and edge direction
      - flow from one anchor of each net (its rail, its first gate, or its first diffusion terminal)

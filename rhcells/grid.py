@@ -53,6 +53,10 @@ METAL2_APART = next(rows for rows in range(1, 10) if rows * tp.TRACK_PITCH - 2 *
 # Metal2 of two nets on neighbouring tracks of one row keeps M2.b without caps.
 assert tp.METAL2_OFFSET - METAL2_HALF >= steps(value("M2.b"), 2)
 assert tp.METAL2_PITCH - 2 * METAL2_HALF >= value("M2.b")
+# Horizontal Metal2 between neighbouring tracks in the flat cells. Other nets' horizontal Metal2 keeps
+# METAL2_APART rows apart where it meets a track, so this many nets can cross a column on it.
+HORIZONTAL_METAL2 = True
+METAL2_LANES = steps(len(ROWS), METAL2_APART)
 # other nets' Metal1 nodes this many columns from a Via1 on its row break M1.b against its pad
 PAD_REACH = max(k for k in range(1, 10) if k * tp.X_STEP - value("M1.a") // 2 - VIA_PAD[0] < value("M1.b"))
 

@@ -76,10 +76,11 @@ class BooleanModel:
 
 
 class PlaceModel(BooleanModel):
-    def __init__(self, cell, recipe, sites):
+    def __init__(self, cell, recipe, sites, horizontal_metal2=None):
         self.cell = cell
         self.recipe = recipe
         self.sites = sites
+        self.horizontal_metal2 = grid.HORIZONTAL_METAL2 if horizontal_metal2 is None else horizontal_metal2
         self.width = sites * tp.SITE_WIDTH
         self.columns = self.width // tp.X_STEP
         self.m = cp_model.CpModel()
@@ -277,7 +278,8 @@ class PlaceModel(BooleanModel):
             self.position.setdefault(device.drain, []).append(2 * gate + 8 - 14 * flip)
 
     def _capacity(self):
-        """At every column, the nets that must cross it fit in its free Metal1 tracks and the band."""
+        """At every column, the nets that must cross it fit in its free Metal1 tracks, the Metal2 lanes
+        over it and the band."""
         m = self.m
         rows = len(grid.ROWS)
         signal = [net for net in self.cell.nets if net not in SUPPLIES]
@@ -326,11 +328,14 @@ class PlaceModel(BooleanModel):
                     carried = [self.occ[h][net]] if h in self.occ and net in self.occ[h] else []
                     m.AddBoolOr([left_of[h].Not(), right_of[h].Not()] + carried)
 
+        # horizontal Metal2 carries nets over the columns between the first and the last track
+        tracks = [x // tp.X_STEP for x in tp.track_columns(self.width)]
         for column in self.m1_columns:
+            lanes = grid.METAL2_LANES if self.horizontal_metal2 and tracks and tracks[0] <= column <= tracks[-1] else 0
             nets_here = sum(need[(column, net)] for net in signal)
             strips_here = [(self.strip_rows[key] - 1) * literal for key, literal in present.items()
                            if key[0] == column and key[1] in signal]
-            m.Add(nets_here + sum(strips_here) <= rows)
+            m.Add(nets_here + sum(strips_here) <= rows + lanes)
             blocked = []
             for kind in ("n", "p"):
                 near = [literal for (other, net, strip_kind), literal in present.items()
@@ -340,7 +345,7 @@ class PlaceModel(BooleanModel):
                                  if key[2] == kind and abs(key[0] - column) <= grid.M1_REACH)
                     blocked.append((fewest - 1) * self.or_of(near))
             if blocked:
-                m.Add(nets_here + sum(blocked) <= rows)
+                m.Add(nets_here + sum(blocked) <= rows + lanes)
 
     def _objective(self):
         m = self.m

@@ -27,9 +27,6 @@ WEIGHT_VIA = 100
 # a net's window reaches one site past its outermost terminals
 WINDOW_MARGIN = tp.SITE_WIDTH // tp.X_STEP
 
-# horizontal Metal2 between neighbouring tracks in the flat cells
-HORIZONTAL_METAL2 = True
-
 
 @dataclass
 class Solution:
@@ -55,12 +52,12 @@ class Solution:
 
 
 class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
-    def __init__(self, cell, recipe, sites, placement=None, margin=WINDOW_MARGIN, horizontal_metal2=HORIZONTAL_METAL2):
+    def __init__(self, cell, recipe, sites, placement=None, margin=WINDOW_MARGIN, horizontal_metal2=None):
         self.cell = cell
         self.recipe = recipe
         self.sites = sites
         self.placement = placement
-        self.horizontal_metal2 = horizontal_metal2
+        self.horizontal_metal2 = grid.HORIZONTAL_METAL2 if horizontal_metal2 is None else horizontal_metal2
         self.width = sites * tp.SITE_WIDTH
         self.columns = self.width // tp.X_STEP
         self.m = cp_model.CpModel()

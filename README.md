@@ -21,7 +21,7 @@ Both commands do all of their own set-up on a fresh machine, from the project's 
 | command | what it does |
 |---|---|
 | `make` | creates a virtual environment under build/venv with the pinned packages of requirements.txt, builds every cell from cells/ at its recipe width into build/gds and build/lef, extracts them with `signoff extract` and characterises the cells of signoff/central.toml into build/lib and build/verilog |
-| `make check` | runs the unit tests, builds and characterises every cell from source, checks that each cell built at its recipe width repeats the exploration in cells/widths.toml, writes the flow platform to build/platform, places and routes the central block under build/blocks/central and runs `signoff run` on every configuration in signoff/, failing if any run fails |
+| `make check` | runs the unit tests, draws the routing rules' limit cases and puts them through signoff's drc, abutment, lvs and lef checks (tests/cases/rule_cases.toml), builds and characterises every cell from source, checks that each cell built at its recipe width repeats the exploration in cells/widths.toml, writes the flow platform to build/platform, places and routes the central block under build/blocks/central and runs `signoff run` on every configuration in signoff/, failing if any run fails |
 
 `make views` copies the built LEF, Liberty and Verilog into views/, where they are committed. `make
 blocks` writes the platform and places and routes the central block (doc/blocks.rst). `make
@@ -50,7 +50,7 @@ The build runs as many cells at once as there are cores.
 
 | folder | content |
 |---|---|
-| rhcells/ | the Python package: rules, template, schematic reader, placement and routing models (place.py, route.py), the width search (search.py) and the exploration (explore.py), drawing, LEF writer, build, rhcells/characterise (ngspice decks, Liberty and Verilog writers), the platform writer (platform.py) and the block runner (block.py) |
+| rhcells/ | the Python package: rules, template, schematic reader, placement and routing models (place.py, and route.py with its layers in route_metal1.py, route_metal2.py and route_band.py), the Liberty reader (libertyfile.py), the width search (search.py) and the exploration (explore.py), drawing, LEF writer, build, rhcells/characterise (ngspice decks, Liberty and Verilog writers), the platform writer (platform.py) and the block runner (block.py) |
 | cells/ | hand-written schematics (CELL.spice) and recipes (CELL.toml), and widths.toml, written by `make explore` |
 | views/ | committed LEF abstracts (views/lef), Liberty (views/lib) and Verilog (views/verilog), all generated |
 | platform/ | the flow platform's sources (config.mk, tracks, power grid, RC), copied to build/platform with our views |
