@@ -84,7 +84,7 @@ row of the pending list that stands for it.
    * - A cut written on orders and flips removes routable placements. When the first placement of a width fails at one crowded column, the same orders and flips with a spare site moved into that column's diffusion break can gain a Metal2 track and route, and a cut on orders and flips removes both, at that width and every wider one. The status would then claim a least width that was never proved.
      - high
      - The cut excludes exactly the placement proved unroutable (gate columns, flips, shares and breaks, at its width). A cut on flips and shares alone is added only when the whole-cell routing model with the columns and band left free is infeasible, which holds for every column assignment.
-     - ``tests/test_search.py::test_moved_break_routes_where_the_first_does_not`` (tc_break at six sites, unroutable with its second inverter at column 24 and routed at 23, and no cut on flips and shares follows) and ``tests/test_search.py::test_cut_excludes_exactly_one_placement``.
+     - ``tests/test_search.py::test_moved_break_routes_where_the_first_does_not`` (tc_wide_break at five sites, unroutable with its second inverter at column 22 and routed at 21, and no cut on flips and shares follows; tc_break, where it was first shown, routes every such placement since the template put the diffusions at the rails) and ``tests/test_search.py::test_cut_excludes_exactly_one_placement``.
    * - The whole-cell fallback has no bound. Rebuilt for each placement whose windowed routing fails, it takes minutes of Python for a flip-flop, and five cells of that size with four fallbacks each overrun the generation line.
      - high
      - The whole-cell routing model of a width is built once, and each placement is fixed on it by assumptions. Every build and solve is charged to a fixed count, now one for each width, and the placements of a width are bounded by a count.
@@ -108,7 +108,7 @@ row of the pending list that stands for it.
    * - One count for the whole search leaves the last widths no count. The 34-device test case spent about 17 units a width and all 300 by 31 sites, so at 28 sites the flip-flop could not afford one unroutable placement, and a build at the recipe width would start with more count than the search had there and could end elsewhere.
      - high
      - Each width has its own count, 20 units and 10 more per device, the same in the exploration and the build. A recipe states its width, the build solves at that width only, and ``make explore`` searches from the least width and writes cells/widths.toml, from which the recipes take their widths. Stage order is a recipe setting that comes with the placement work.
-     - ``make widths``, run by ``make check`` in CI, compares every library cell built at its recipe width, rh_tinv_rsr_1 among them, with the decisions in the record and the GDS of the exploration at that width in cells/widths.toml. It passed in ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commits 156245e and 65a08ed. CI's run at ac22f65 failed because the digest then held CP-SAT's solver times, which vary in their last digits. They are now left out, and ``tests/test_explore.py::test_digest_leaves_out_the_solver_times`` and ``::test_digest_holds_every_decision`` cover that. ``tests/test_explore.py::test_build_at_recipe_width_repeats_the_exploration`` does the same for tc_inv, and the other tests there plant a changed GDS, a changed record, a stale recipe width and a garbled table. The flip-flop's exploration run comes with the flip-flop (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
+     - ``make widths``, run by ``make check`` in CI, compares every library cell built at its recipe width, rh_tinv_rsr_1 among them, with the decisions in the record and the GDS of the exploration at that width in cells/widths.toml. It passed in ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commits 156245e and 65a08ed. CI's run at ac22f65 failed because the digest then held CP-SAT's solver times, which vary in their last digits. They are now left out, and ``tests/test_explore.py::test_digest_leaves_out_the_solver_times`` and ``::test_digest_holds_every_decision`` cover that. ``tests/test_explore.py::test_build_at_recipe_width_repeats_the_exploration`` does the same for tc_wide_inv, and the other tests there plant a changed GDS, a changed record, a stale recipe width and a garbled table. The flip-flop's exploration run comes with the flip-flop (pending row ``unbuilt:cell:rh_dff_rsrld_1``).
    * - Two budget lines were already broken by measured figures. At f044294 the install and unit tests took 238 s against a 3-minute line, and generation kept 1.08 cores busy (909 s of cell CPU in 838 s), so five cells of 32 to 50 devices at 5 CPU minutes each would take the 2-core total past 60 minutes.
      - medium
      - The build runs as many cells at once as there are cores, each with its own two CP-SAT workers, the largest first. Cells are built at their recipe widths, and the unit tests solve their generator cases at fixed widths or with smaller counts, keeping every assertion. The lines are 5 CPU minutes for install and tests and 40 for generation.
@@ -136,7 +136,7 @@ row of the pending list that stands for it.
    * - The free-column proof was deferred, not saved. After the drop each tried topology had to come back and fail again before its proof ran.
      - medium
      - At the drop, the flips and shares of every placement proved unroutable are tried once with free columns, and each new one after the drop at once.
-     - tc_inv's exploration proves 3 sites infeasible (doc/generator.rst, placement steps), and ``tests/test_search.py::test_placement_count_runs_out`` proves tc_tight infeasible with 4 placements and not with 2.
+     - The tests' exploration of tc_wide_inv proves 3 sites infeasible (``tests/test_search.py::test_each_width_has_the_formula_count``), and ``tests/test_search.py::test_placement_count_runs_out`` proves tc_tight infeasible with 4 placements and not with 2.
    * - Windows were kept against the change's own figures: an unroutable placement paid for the window build, two window solves and the whole-cell proof.
      - medium
      - Every placement is routed on the whole-cell model by assumptions, and a placement that routes is routed again in its windows, where the improvement reaches a bound. The cost of a proved placement against the plan's 2 units is stated. The charge for loading each solved model, under which a proof cost about 10 units, was dropped after it left rh_tinv_rsr_1 without a width.

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 # library's count formula.
 COUNTS = {"place-limit": 5.0, "route-limit": 5.0, "whole-limit": 5.0, "improve-limit": 0.1, "placements": 4}
 
-SESSION_CELLS = ["tc_inv", "tc_stack", "tc_narrow", "tc_one_contact", "tc_tight", "tc_fill"]
+SESSION_CELLS = ["tc_inv", "tc_wide_inv", "tc_stack", "tc_narrow", "tc_one_contact", "tc_tight", "tc_fill"]
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
           "Via1": (19, 0), "Metal2": (10, 0)}
@@ -97,8 +97,8 @@ def region():
 
 @pytest.fixture(scope="session")
 def explored(tmp_path_factory):
-    """tc_inv searched from its least width, as make explore does, with the tests' counts."""
-    return run_exploration(tmp_path_factory.mktemp("explored"), ["tc_inv"])
+    """tc_wide_inv searched from its least width, as make explore does, with the tests' counts."""
+    return run_exploration(tmp_path_factory.mktemp("explored"), ["tc_wide_inv"])
 
 
 @pytest.fixture(scope="session")

@@ -103,13 +103,15 @@ def test_width_just_inside_its_limits_is_read(tmp_path, lines, sites):
 
 
 def test_recipe_width_that_does_not_route(builder, tmp_path):
-    # tc_inv has no placement at three sites, so a recipe that asks for them is out of date
+    # tc_wide_inv has no routing at three sites, so a recipe that asks for them is out of date
     cells = tmp_path / "cells"
     cells.mkdir()
-    (cells / "tc_inv.spice").write_text((CASES / "tc_inv.spice").read_text())
-    (cells / "tc_inv.toml").write_text((CASES / "tc_inv.toml").read_text().replace("\nsites = 4\n", "\nsites = 3\n"))
-    result = builder(tmp_path / "out", ["tc_inv"], cells_dir=cells)
-    status = build.read_status(tmp_path / "out" / "gds" / "tc_inv.status")
+    recipe = (CASES / "tc_wide_inv.toml").read_text()
+    assert "\nsites = 4\n" in recipe
+    (cells / "tc_wide_inv.spice").write_text((CASES / "tc_wide_inv.spice").read_text())
+    (cells / "tc_wide_inv.toml").write_text(recipe.replace("\nsites = 4\n", "\nsites = 3\n"))
+    result = builder(tmp_path / "out", ["tc_wide_inv"], cells_dir=cells)
+    status = build.read_status(tmp_path / "out" / "gds" / "tc_wide_inv.status")
 
     assert result.code == 0
     assert status["status"] == "INFEASIBLE"
@@ -117,7 +119,7 @@ def test_recipe_width_that_does_not_route(builder, tmp_path):
     assert [width["sites"] for width in status["width"]] == [3]
     assert "the recipe's width of 3 sites did not route within its count" in status["note"]
     assert "recipe is out of date" in status["note"]
-    assert not any(path.exists() for path in views(tmp_path / "out", "tc_inv"))
+    assert not any(path.exists() for path in views(tmp_path / "out", "tc_wide_inv"))
 
 
 # cells that do not solve

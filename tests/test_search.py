@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from ortools.sat.python import cp_model
 
-from rhcells import build, search
+from rhcells import build, grid, search
 from rhcells.place import Placement, PlaceModel
 from rhcells.route import RouteModel
 from rhcells.schematic import read_recipe, read_schematic
@@ -18,10 +18,10 @@ def load(name):
     return read_schematic(CASES / f"{name}.spice"), read_recipe(CASES / f"{name}.toml")
 
 
-def break_placement(right):
-    """tc_break at six sites: both inverters unflipped, the right one's gates at the given column."""
-    devices = {"XMN1": (8, False), "XMP1": (8, False), "XMN2": (right, False), "XMP2": (right, False)}
-    return Placement(6, devices, [])
+def break_placement(right, sites=6, left=8):
+    """tc_break or tc_wide_break with both inverters unflipped, their gates at columns left and right."""
+    devices = {"XMN1": (left, False), "XMP1": (left, False), "XMN2": (right, False), "XMP2": (right, False)}
+    return Placement(sites, devices, [])
 
 
 def feasible(place, placement):
@@ -40,9 +40,9 @@ def feasible(place, placement):
 # a cut removes exactly the placement that was proved unroutable
 
 @pytest.fixture(scope="module")
-def break_whole():
-    cell, recipe = load("tc_break")
-    return RouteModel(cell, recipe, 6)
+def wide_break_whole():
+    cell, recipe = load("tc_wide_break")
+    return RouteModel(cell, recipe, 5)
 
 
 def whole_status(whole, assumptions):
@@ -50,14 +50,16 @@ def whole_status(whole, assumptions):
     return whole.solve((10.0, 0.01), 2, 1, assumptions, plain_first=False)[0]
 
 
-def test_moved_break_routes_where_the_first_does_not(break_whole):
-    # the right inverter one column further right leaves a column too crowded to route
-    first, moved = break_placement(24), break_placement(23)
-    assert whole_status(break_whole, break_whole.assumptions(first)) == "INFEASIBLE"
-    assert whole_status(break_whole, break_whole.assumptions(moved)) in SOLVED
+def test_moved_break_routes_where_the_first_does_not(wide_break_whole):
+    # tc_wide_break at five sites: the right inverter one column further right leaves a column too
+    # crowded to route
+    whole = wide_break_whole
+    first, moved = break_placement(22, 5, 7), break_placement(21, 5, 7)
+    assert whole_status(whole, whole.assumptions(first)) == "INFEASIBLE"
+    assert whole_status(whole, whole.assumptions(moved)) in SOLVED
 
     # and so no cut on the flips and shares alone may follow from the first
-    assert whole_status(break_whole, break_whole.assumptions(first, columns=False)) != "INFEASIBLE"
+    assert whole_status(whole, whole.assumptions(first, columns=False)) != "INFEASIBLE"
 
 
 @pytest.mark.parametrize("cut, kept", [(24, 23), (23, 24)])
@@ -88,22 +90,22 @@ def status_of(result, name):
 
 
 def test_undecided_width_goes_on(builder, tmp_path):
-    # tc_break's recipe gives no width, so the build searches from the least one
-    result = builder(tmp_path, ["tc_break"], placements=2, alternatives=0, whole_limit=0.1)
-    status = status_of(result, "tc_break")
+    # the exploration searches tc_wide_inv from its least width, where two placements are too few to decide
+    result = builder(tmp_path, ["tc_wide_inv"], explore=True, placements=2, alternatives=0, whole_limit=0.1)
+    status = status_of(result, "tc_wide_inv")
     widths = {width["sites"]: width for width in status["width"]}
 
     assert status["status"] in SOLVED
-    assert widths[5]["status"] == "UNKNOWN"
-    assert "2 placements tried" in widths[5]["note"]
-    assert status["sites"] > 5
+    assert widths[3]["status"] == "UNKNOWN"
+    assert "2 placements tried" in widths[3]["note"]
+    assert status["sites"] > 3
     assert status["least_width_proved"] is False
-    assert (tmp_path / "lef" / "tc_break.lef").exists()
+    assert (tmp_path / "lef" / "tc_wide_inv.lef").exists()
 
 
 def test_undecided_routing_is_cut(builder, tmp_path):
-    result = builder(tmp_path, ["tc_inv"], explore=True, route_limit=1e-4, whole_limit=1e-4, placements=2)
-    status = status_of(result, "tc_inv")
+    result = builder(tmp_path, ["tc_wide_inv"], explore=True, route_limit=1e-4, whole_limit=1e-4, placements=2)
+    status = status_of(result, "tc_wide_inv")
 
     assert status["status"] == "UNKNOWN"
     assert status["least_width_proved"] is False
@@ -111,8 +113,8 @@ def test_undecided_routing_is_cut(builder, tmp_path):
     assert "cut, routing undecided" in results
     assert "routed" not in results
     # every width up to the recipe's last was tried
-    assert [width["sites"] for width in status["width"]][-1] == read_recipe(CASES / "tc_inv.toml").max_sites
-    assert not (tmp_path / "gds" / "tc_inv.gds").exists()
+    assert [width["sites"] for width in status["width"]][-1] == read_recipe(CASES / "tc_wide_inv.toml").max_sites
+    assert not (tmp_path / "gds" / "tc_wide_inv.gds").exists()
 
 
 @pytest.mark.parametrize("placements, expected", [(2, "UNKNOWN"), (4, "INFEASIBLE")])
@@ -130,7 +132,8 @@ def test_placement_count_runs_out(builder, tmp_path, placements, expected):
 # widths from the recipe, each on its own count
 
 def test_recipe_width_is_the_only_width_searched(built):
-    status = build.read_status(built.out / "gds" / "tc_inv.status")
+    # tc_wide_inv's recipe gives 4 sites, one more than its least width
+    status = build.read_status(built.out / "gds" / "tc_wide_inv.status")
 
     assert status["status"] in SOLVED
     assert status["searched"] == "recipe width"
@@ -146,7 +149,7 @@ def test_width_count_follows_the_device_count(devices, count):
 
 
 def test_each_width_has_the_formula_count(explored):
-    status = status_of(explored, "tc_inv")
+    status = status_of(explored, "tc_wide_inv")
 
     assert status["searched"] == "from the least width"
     assert [width["sites"] for width in status["width"]] == [3, 4]
@@ -197,17 +200,22 @@ def crossing_cell(count):
     return Cell("tc_crossing", ["G", "VDD", "VSS"], devices)
 
 
-@pytest.mark.parametrize("count, expected", [(8, "FEASIBLE"), (9, "INFEASIBLE"), (9, "FEASIBLE without capacity")])
-def test_capacity_counts_nets_across_a_column(monkeypatch, count, expected):
+@pytest.mark.parametrize("count, expected, horizontal", [
+    (8, "FEASIBLE", False), (9, "INFEASIBLE", False), (9, "FEASIBLE without capacity", False),
+    (13, "FEASIBLE", True), (14, "INFEASIBLE", True),
+])
+def test_capacity_counts_nets_across_a_column(monkeypatch, count, expected, horizontal):
     # Every net crosses the columns just right of the last left strip (net n<count>). That strip's two
     # Metal1 rows are closed there to the other nets, which leaves them 7 of the 9 tracks, so 8 nets
-    # fit and 9 do not. G crosses on its poly strap.
+    # fit and 9 do not. With horizontal Metal2 its 5 lanes add to those, so 13 fit and 14 do not. G
+    # crosses on its poly strap.
     from rhcells.schematic import Recipe
 
+    assert grid.METAL2_LANES == 5
     cell = crossing_cell(count)
-    sites = 46
     left = [7 + 14 * index for index in range(count)]
     right = [left[-1] + 28 + 14 * index for index in range(count)]
+    sites = -(-(right[-1] + 8) // 6)
     devices = {}
     for device in cell.devices:
         index = int(device.name[3:]) - 1
@@ -216,6 +224,6 @@ def test_capacity_counts_nets_across_a_column(monkeypatch, count, expected):
         monkeypatch.setattr(PlaceModel, "_capacity", lambda self: None)
     # each net n<i> joins two drains and nothing else, which the chains would pull together
     monkeypatch.setattr(PlaceModel, "_chains", lambda self: None)
-    place = PlaceModel(cell, Recipe("tc_crossing", ["G"], []), sites)
+    place = PlaceModel(cell, Recipe("tc_crossing", ["G"], []), sites, horizontal_metal2=horizontal)
     result = feasible(place, Placement(sites, devices, []))
     assert (result in SOLVED) == expected.startswith("FEASIBLE"), result
