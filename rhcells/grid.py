@@ -72,6 +72,14 @@ class GeneratorError(ValueError):
     pass
 
 
+def horizontal_metal2(recipe, setting=None):
+    """Whether a cell's models take horizontal Metal2: the caller's setting, else the recipe's, else the default."""
+    if setting is not None:
+        return setting
+    chosen = getattr(recipe, "horizontal_metal2", None)
+    return HORIZONTAL_METAL2 if chosen is None else chosen
+
+
 def contacted_pitch():
     return tp.GATE_PITCH_CONTACTED // tp.X_STEP
 

@@ -80,7 +80,7 @@ class PlaceModel(BooleanModel):
         self.cell = cell
         self.recipe = recipe
         self.sites = sites
-        self.horizontal_metal2 = grid.HORIZONTAL_METAL2 if horizontal_metal2 is None else horizontal_metal2
+        self.horizontal_metal2 = grid.horizontal_metal2(recipe, horizontal_metal2)
         self.width = sites * tp.SITE_WIDTH
         self.columns = self.width // tp.X_STEP
         self.m = cp_model.CpModel()
@@ -91,6 +91,8 @@ class PlaceModel(BooleanModel):
         self._devices()
         self._rows()
         self._chains()
+        if not self.horizontal_metal2:
+            self.restrictions.append("vertical Metal2")
         self._equal_devices()
         self._band()
         self._strips()

@@ -57,7 +57,7 @@ class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
         self.recipe = recipe
         self.sites = sites
         self.placement = placement
-        self.horizontal_metal2 = grid.HORIZONTAL_METAL2 if horizontal_metal2 is None else horizontal_metal2
+        self.horizontal_metal2 = grid.horizontal_metal2(recipe, horizontal_metal2)
         self.width = sites * tp.SITE_WIDTH
         self.columns = self.width // tp.X_STEP
         self.m = cp_model.CpModel()
@@ -198,6 +198,17 @@ class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
                         for other, metal2 in self.m2.get((column, near), {}).items():
                             if other != net:
                                 self.m.AddImplication(literal, metal2.Not())
+                    # The block router also needs the pad's Metal2 to leave along the track, so the
+                    # track stays free of other nets' Metal2 from the access point to one cell edge.
+                    ways = []
+                    for rows in (range(row + 1, len(ROWS)), range(row - 1, -1, -1)):
+                        clear = self.m.NewBoolVar(f"escape_{column}_{row}_{net}")
+                        for near in rows:
+                            for other, metal2 in self.m2.get((column, near), {}).items():
+                                if other != net:
+                                    self.m.AddImplication(clear, metal2.Not())
+                        ways.append(clear)
+                    self.m.AddBoolOr(ways + [literal.Not()])
                     self.access[(column, row, net)] = literal
                     candidates.append(literal)
             if len(candidates) < 2:

@@ -54,6 +54,7 @@ class Recipe:
     sites: int = 0
     functions: dict = field(default_factory=dict)
     three_state: dict = field(default_factory=dict)
+    horizontal_metal2: bool | None = None
 
 
 def _number(text, where):
@@ -146,7 +147,8 @@ def read_recipe(path):
         data = tomllib.loads(Path(path).read_text())
     except tomllib.TOMLDecodeError as error:
         raise SchematicError(f"{path}: {error}") from None
-    known = {"cell", "inputs", "outputs", "pair", "widest_finger", "max_sites", "sites", "function", "three_state"}
+    known = {"cell", "inputs", "outputs", "pair", "widest_finger", "max_sites", "sites", "function", "three_state",
+             "horizontal_metal2"}
     unknown = set(data) - known
     if unknown:
         raise SchematicError(f"{path}: unknown keys {sorted(unknown)}")
@@ -171,9 +173,12 @@ def read_recipe(path):
         widths[key] = value
     if widths["sites"] > widths["max_sites"] and "max_sites" in data:
         raise SchematicError(f"{path}: sites = {widths['sites']} is wider than max_sites = {widths['max_sites']}")
+    horizontal = data.get("horizontal_metal2")
+    if horizontal is not None and not isinstance(horizontal, bool):
+        raise SchematicError(f"{path}: horizontal_metal2 must be true or false, not {horizontal!r}")
     return Recipe(data["cell"], list(data.get("inputs", [])), list(data.get("outputs", [])), pairs,
                   float(data.get("widest_finger", 0.0)), widths["max_sites"], widths["sites"],
-                  tables["function"], tables["three_state"])
+                  tables["function"], tables["three_state"], horizontal)
 
 
 def check_cell(cell, recipe):

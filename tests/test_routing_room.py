@@ -2,6 +2,7 @@
 each tried just past its limit and just inside it."""
 
 import math
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -206,3 +207,48 @@ def test_via_caps_run_along_the_track(edge_via):
     via = next(vias.each()).bbox()
     across = (metal2 - kdb.Region(via.enlarged(200, 200))) + kdb.Region(via.enlarged(value("M2.c1"), value("M2.c")))
     assert uncapped(across, kdb.Region(via)) == [via]
+
+
+# the recipe may keep a cell's Metal2 along the tracks, as a named restriction
+
+def test_recipe_keeps_metal2_vertical(tmp_path):
+    from rhcells.place import PlaceModel
+    from rhcells.schematic import SchematicError, read_schematic, read_recipe
+
+    root = Path(__file__).resolve().parent.parent
+    cell = read_schematic(root / "cells" / "rh_tinv_rsr_1.spice")
+    recipe = read_recipe(root / "cells" / "rh_tinv_rsr_1.toml")
+    assert recipe.horizontal_metal2 is False
+    assert "vertical Metal2" in PlaceModel(cell, recipe, 9).restrictions
+    assert not RouteModel(cell, recipe, 9).m2_across
+
+    text = (root / "cells" / "rh_tinv_rsr_1.toml").read_text()
+    default = tmp_path / "default.toml"
+    default.write_text(text.replace("horizontal_metal2 = false\n", ""))
+    assert read_recipe(default).horizontal_metal2 is None
+    assert "vertical Metal2" not in PlaceModel(cell, read_recipe(default), 9).restrictions
+
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(text.replace("horizontal_metal2 = false", 'horizontal_metal2 = "no"'))
+    with pytest.raises(SchematicError, match="horizontal_metal2 must be true or false"):
+        read_recipe(garbled)
+
+
+# the block router's via on an access point leaves along the track, so one side stays clear
+
+def escape_point(model, net, other):
+    """An access point of net whose track can take other's Metal2 two rows above or two rows below it."""
+    for column, row, name in sorted(model.access):
+        if name != net or not 2 <= row <= len(grid.ROWS) - 3:
+            continue
+        above, below = model.m2[(column, row + 2)][other], model.m2[(column, row - 2)][other]
+        access = model.access[(column, row, net)]
+        if all(outcome(model, [(access, 1), (side, 1)]) in SOLVED for side in (above, below)):
+            return access, above, below
+    raise AssertionError(f"no access point of {net} takes {other}'s Metal2 on either side")
+
+
+@pytest.mark.parametrize("net, other", [("A", "Y"), ("Y", "A")])
+def test_access_point_keeps_one_side_of_its_track(mix, net, other):
+    access, above, below = escape_point(mix, net, other)
+    assert outcome(mix, [(access, 1), (above, 1), (below, 1)]) == "INFEASIBLE"
