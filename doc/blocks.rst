@@ -106,37 +106,40 @@ blocks/central/config.mk sets the following.
 Results
 -------
 
-The figures come from the block stage of ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at
-commit f044294, which took 76 s with the platform, and from signoff's routed check in the same run.
-A run with ``--jobs 6`` on six cores gave the same figures.
+The figures of this release come from ``make blocks`` on the cells of commit CIHASH, built at the
+recipe widths of cells/widths.toml, and from signoff's routed check in the same build. The column
+beside them gives the block stage of ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commit
+f044294, the last run whose figures this page recorded, when every cell was wider and Metal2 ran
+only along the tracks.
 
-================================  ==================================================
-Figure                            Value
-================================  ==================================================
-rh_inv_rsr_1                      64
-rh_inv_stack_1                    64
-rh_tinv_rsr_1                     32
-rh_buf_1                          20
-fill (rh_fill_8, _4, _2, _1)      84, 32, 42, 54
-core area                         70.56 x 70.56 um, 4,978.7 um2
-logic area and utilisation        2,709.5 um2, 54.4 %
-detailed-route violations         0
-wire length                       2,731 um
-vias                              616
-pin access                        306 access points generated, 68 valid, all by
-                                  Via1, none planar; no pin without access
-signoff routed                    every cell as now drawn; KLayout DRC clean; LVS
-                                  992 devices match
-================================  ==================================================
+================================  ==================================  ==================================
+Figure                            this release                        f044294
+================================  ==================================  ==================================
+rh_inv_rsr_1                      64 (4 sites)                        64 (5 sites)
+rh_inv_stack_1                    64 (4 sites)                        64 (4 sites)
+rh_tinv_rsr_1                     32 (9 sites)                        32 (12 sites)
+rh_buf_1                          20 (6 sites)                        20 (8 sites)
+fill (rh_fill_8, _4, _2, _1)      111, 33, 39, 40                     84, 32, 42, 54
+core area                         70.56 x 70.56 um, 4,978.7 um2       the same
+logic area and utilisation        2,225.7 um2, 44.7 %                 2,709.5 um2, 54.4 %
+detailed-route violations         0                                   0
+wire length                       2,479 um                            2,731 um
+vias                              554                                 616
+pin access                        206 access points generated,        306 generated, 68 valid, all
+                                  52 planar and 134 by Via1, no       by Via1, none planar, no pin
+                                  pin without access                  without access
+signoff routed                    every cell as now drawn,            every cell as then drawn,
+                                  KLayout DRC clean, LVS 992          KLayout DRC clean, LVS 992
+                                  devices match                       devices match
+================================  ==================================  ==================================
 
-The logic area checks by hand against the cells' areas: 64 x 12.096 + 64 x 9.677 + 32 x 29.030 +
-20 x 19.354 = 2,709.5 um2. With the 212 fill cells the block holds 392 instances, which is signoff's
-routed_instances figure for the same run. The router's pin access worked on 8 unique instance
-patterns and reported 34 pins complete. The
-runner also sums the routed signal wires of the final database and fails when that sum and the
-router's wire length differ by more than 5 %. A 2-core run of the same block, after the runner began
-to read it, gave 2,766.7 um against the router's 2,731 um. signoff's routed check does not judge the
-block's timing, antennas or density, and nothing else here checks them.
+The logic area checks by hand against the cells' areas: 64 x 9.677 + 64 x 9.677 + 32 x 21.773 +
+20 x 14.515 = 2,225.7 um2. With the 223 fill cells the block holds 403 instances, which is signoff's
+routed_instances figure for the same build. The runner sums the routed signal wires of the final database and fails
+when that sum and the router's wire length differ by more than 5 %; here they are 2,510.0 um against
+2,479 um. The router now reaches 52 pins in Metal1 without a via, where at f044294 it reached none,
+because the rows between the diffusions leave Metal1 room beside the pins. signoff's routed check
+does not judge the block's timing, antennas or density, and nothing else here checks them.
 
 Pin access
 ~~~~~~~~~~
@@ -159,3 +162,12 @@ block router saw A's own Metal2 as a blockage beside each access point. The LEF 
 Metal2, joined to its pin shapes by Via1, under the pin (tests/test_lef.py). That moved one Metal2
 piece of rh_buf_1 and two of rh_tinv_rsr_1 from OBS into a pin, and the block routed again with
 signoff's routed check passing.
+
+The first run with horizontal Metal2 (doc/generator.rst, Routing room) stopped once more with
+DRT-0073, on the A pin of rh_buf_1 in both orientations. Both access points of A kept X's Metal2 two
+rows away, but X had Metal2 on each of their tracks both above and below them (at 1.26 and 2.94 um
+on the 1.20 um track, at 0.84 and 2.94 um on the 1.68 um track), so the pad of the block's Via1 could
+not leave along its track in either direction. The router's pin access does not take an access point
+whose via is closed in like that. Every access point now also keeps its track free of other nets'
+Metal2 from the point to one cell edge, above or below, and tests/test_routing_room.py covers it in
+both orders. The library was explored again with the rule, and the block routed.

@@ -311,15 +311,15 @@ the input slew that a chain of such stages settles to.
 ===============  ===========  ==========  =========  ========  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  ============
-rh_inv_stack_1   1.92 x 5.04  9.68        211 ps     166 ps    5.57 fF        51.7 pW
-rh_inv_rsr_1     2.40 x 5.04  12.10       258 ps     197 ps    6.80 fF        80.6 pW
+rh_inv_stack_1   1.92 x 5.04  9.68        216 ps     170 ps    5.65 fF        51.7 pW
+rh_inv_rsr_1     1.92 x 5.04  9.68        290 ps     223 ps    7.56 fF        80.6 pW
 sg13g2_inv_1     1.44 x 3.78  5.44        61 ps      53 ps     2.87 fF        63.0 pW
 ===============  ===========  ==========  =========  ========  =============  ============
 
 Each of our inverters has two devices in series on each side and twice the
 gate area of inv_1 on its input, so a fanout-of-4 stage is three to four
-times slower. The RSR inverter is 27 % slower than the stacked one and has
-26 % more input capacitance. We have not split that difference by cause. The
+times slower. The RSR inverter is 34 % slower than the stacked one and has
+34 % more input capacitance. We have not split that difference by cause. The
 likely ones are the contacted mid diffusion and its Metal1, which the stacked
 inverter leaves out, and the full-swing mid node, which adds Miller charge
 through the gate overlap of all four devices. Both inverters were drawn
@@ -332,7 +332,12 @@ placement steps of doc/generator.rst changed the search, which moved the stacked
 inverter to 211 ps and 5.57 fF (from 217 ps and 5.68 fF) and the RSR inverter to
 268 ps and 7.03 fF (from 257 ps and 6.78 fF). The constructive hint that now
 keeps the poly band (doc/generator.rst) gave the RSR inverter another
-placement at the same 5 sites, at 258 ps and 6.80 fF. Our leakage is the power of every
+placement at the same 5 sites, at 258 ps and 6.80 fF. With the diffusions at
+the rails and the Via1 landing of doc/generator.rst (Routing room) the RSR
+inverter fits the stacked one's 4 sites, and its wiring is denser there: its
+input capacitance rose from 6.80 to 7.56 fF and its fanout-of-4 delay, into
+that larger load, from 258 to 290 ps. The stacked inverter kept its width and
+moved to 216 ps and 5.65 fF. Our leakage is the power of every
 source, the input's gate current included. The kit's Liberty does not say
 how its leakage was taken, so that column compares orders of magnitude only.
 
@@ -342,41 +347,42 @@ enable is active low (TE_B). Z's capacitance is taken with the driver off.
 ===============  ===========  ==========  =========  ========  =============  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Z capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  =============  ============
-rh_tinv_rsr_1    4.80 x 5.04  24.19       401 ps     317 ps    6.80 fF        2.84 fF        172 pW
+rh_tinv_rsr_1    4.32 x 5.04  21.77       439 ps     351 ps    7.60 fF        3.23 fF        172 pW
 sg13g2_einvn_2   4.32 x 3.78  16.33       60 ps      53 ps     4.08 fF        6.00 fF        240 pW
 ===============  ===========  ==========  =========  ========  =============  =============  ============
 
-The tinv takes 1.5 times the kit's area. Its data path has three devices in
+The tinv takes 1.3 times the kit's area. Its data path has three devices in
 series on each side at the _1 widths, where einvn_2 has two at its _2 widths,
 so its A to Z delay into four of its own inputs is about seven times longer.
 Its Z capacitance is lower because Z touches one drain on each side, where
-einvn_2 has wider devices. The generator's search ended at 10 sites without
-proving that width least (doc/generator.rst). The cell was drawn at 12 sites
-until the placement steps of doc/generator.rst found 10, which lowered A's
-capacitance from 8.46 to 6.80 fF and the fanout-of-4 delay, into that smaller
-load, from 493 to 401 ps.
+einvn_2 has wider devices. The generator proves 9 sites least, with Metal2
+along the tracks only (doc/generator.rst, Routing room). The cell was drawn at
+12 sites until the placement steps of doc/generator.rst found 10, which lowered
+A's capacitance from 8.46 to 6.80 fF and the fanout-of-4 delay, into that
+smaller load, from 493 to 401 ps. At 9 sites A's capacitance is 7.60 fF and
+the delay 439 ps.
 
 The buffer stands beside the kit's sg13g2_buf_1. It is two RSR inverters at
-the inverters' sizes, each with its own mid tie, in 8 sites where two
-rh_inv_rsr_1 side by side take 10. Its fanout-of-4 delay drives four of its
+the inverters' sizes, each with its own mid tie, in 6 sites where two
+rh_inv_rsr_1 side by side take 8. Its fanout-of-4 delay drives four of its
 own inputs from the second stage, with the first stage loaded only by the
 second.
 
 ===============  ===========  ==========  =========  ========  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  ============
-rh_buf_1         3.84 x 5.04  19.35       389 ps     224 ps    7.60 fF        161 pW
+rh_buf_1         2.88 x 5.04  14.52       407 ps     226 ps    7.26 fF        161 pW
 sg13g2_buf_1     1.92 x 3.78  7.26        83 ps      43 ps     2.26 fF        110 pW
 ===============  ===========  ==========  =========  ========  =============  ============
 
 The buffer's leakage is twice the inverter's (161 against 80.6 pW), as two
-copies of the inverter should give. Its input capacitance is 0.8 fF above
-rh_inv_rsr_1's (7.60 against 6.80 fF), because its first stage is wired
-differently. It was 363 ps and 6.97 fF until the constructive hint that keeps
-the poly band gave it another placement at the same 8 sites. It is 4.7 times
-slower than buf_1 and takes 2.7 times its area. The generator did not prove 8 sites
-least. 7 sites stayed undecided within the count, while 5 and 6 sites were
-proved infeasible.
+copies of the inverter should give. Its input capacitance is 0.3 fF below
+rh_inv_rsr_1's (7.26 against 7.56 fF), because its first stage is wired
+differently. It was 389 ps and 7.60 fF at 8 sites, before the diffusions
+moved to the rails. It is 4.9 times slower than buf_1 and takes 2.0 times its
+area. The generator proves 6 sites least, with 5 infeasible.
 
-The solver proved four sites infeasible for the RSR inverter, whose mid net
-must also cross the gap between the wells, where A has its gate contact.
+Before the diffusions moved to the rails, the solver proved four sites
+infeasible for the RSR inverter, whose mid net must also cross the gap between
+the wells, where A has its gate contact. The rows freed between the diffusions
+now carry it, and the inverter routes at 4 sites.

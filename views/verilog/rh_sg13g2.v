@@ -11,7 +11,7 @@ module rh_buf_1 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.3315, 0.3250);
+    (A => X) = (0.3426, 0.3365);
   endspecify
 endmodule
 `endcelldefine
@@ -42,7 +42,7 @@ module rh_inv_rsr_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2412, 0.2054);
+    (A => Y) = (0.2489, 0.2112);
   endspecify
 endmodule
 `endcelldefine
@@ -53,7 +53,7 @@ module rh_inv_stack_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.2316, 0.1988);
+    (A => Y) = (0.2344, 0.2008);
   endspecify
 endmodule
 `endcelldefine
@@ -65,8 +65,8 @@ module rh_tinv_rsr_1 (A, EN, Z);
   output Z;
   bufif0 (Z, ~A, ~EN);
   specify
-    (A => Z) = (0.3369, 0.2667);
-    (EN => Z) = (0.3489, 0.1984, 0.0087, 0.3489, 0.1696, 0.1984);
+    (A => Z) = (0.3324, 0.2636);
+    (EN => Z) = (0.3412, 0.2005, 0.0092, 0.3412, 0.1545, 0.2005);
   endspecify
 endmodule
 `endcelldefine
