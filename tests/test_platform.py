@@ -88,9 +88,9 @@ GARBLED = {
     "pin not closed": lambda text: text.replace("  END A\n", "", 1),
     "wrong END name": lambda text: text.replace("END rh_inv_rsr_1", "END rh_inv_rsr_2"),
     "statement not ended": lambda text: text.replace("CLASS CORE ;", "CLASS CORE"),
-    "size off the site": lambda text: text.replace("SIZE 2.4 BY 5.04", "SIZE 2.41 BY 5.04"),
-    "height off the row": lambda text: text.replace("SIZE 2.4 BY 5.04", "SIZE 2.4 BY 5.07"),
-    "size not a number": lambda text: text.replace("SIZE 2.4 BY 5.04", "SIZE 2.4x BY 5.04"),
+    "size off the site": lambda text: text.replace("SIZE 1.92 BY 5.04", "SIZE 1.93 BY 5.04"),
+    "height off the row": lambda text: text.replace("SIZE 1.92 BY 5.04", "SIZE 1.92 BY 5.07"),
+    "size not a number": lambda text: text.replace("SIZE 1.92 BY 5.04", "SIZE 1.92x BY 5.04"),
     "rect not a number": lambda text: text.replace("RECT 0", "RECT O", 1),
     "rect short": lambda text: re.sub(r"(RECT \S+ \S+ \S+) \S+ ;", r"\1 ;", text, count=1),
     "unknown statement": lambda text: text.replace("USE SIGNAL ;", "USES SIGNAL ;", 1),
@@ -105,7 +105,7 @@ def test_garbled_lef_fails(tmp_path, garble):
     build, configuration = stage(tmp_path)
     path = build / "lef" / "rh_inv_rsr_1.lef"
     text = path.read_text()
-    assert "SIZE 2.4 BY 5.04" in text
+    assert "SIZE 1.92 BY 5.04" in text
     path.write_text(GARBLED[garble](text))
     with pytest.raises(PlatformError, match="rh_inv_rsr_1.lef"):
         write(tmp_path, build, configuration)
@@ -115,7 +115,7 @@ def test_garbled_lef_fails(tmp_path, garble):
 def test_size_just_inside_the_grid_passes(tmp_path):
     build, configuration = stage(tmp_path)
     path = build / "lef" / "rh_inv_rsr_1.lef"
-    path.write_text(path.read_text().replace("SIZE 2.4 BY 5.04", "SIZE 2.4000000001 BY 5.04"))
+    path.write_text(path.read_text().replace("SIZE 1.92 BY 5.04", "SIZE 1.9200000001 BY 5.04"))
     write(tmp_path, build, configuration)
 
 
