@@ -19,23 +19,34 @@ TRACK_STEP = tp.METAL2_PITCH // tp.X_STEP
 ROW = 4
 
 
+def no_metal1_across_the_gap(model, net):
+    return [(edge, 0) for (column, row, other), edge in model.v_edge.items() if row == grid.GAP_LOW and other == net]
+
+
+def only_tracks(model, net, tracks):
+    return [(literal, 0) for (column, row), literals in model.m2.items() for other, literal in literals.items()
+            if other == net and column not in tracks]
+
+
 def edge_via(model):
     """A Via1 on the first track, landed on a vertical wire, with horizontal Metal2 to the next track."""
-    fixed = [(edge, 0) for (column, row, net), edge in model.v_edge.items() if row == grid.GAP_LOW and net == "Y"]
+    fixed = no_metal1_across_the_gap(model, "Y")
     fixed += [(model.via[(FIRST, 2, "Y")], 1), (model.m2_across[(FIRST, 2, "Y")], 1), (model.v_edge[(14, 1, "Y")], 1)]
     return fixed + [(model.h_edge[(column, 2, "Y")], 1) for column in range(FIRST, 14)]
 
 
 def pad_space(model):
-    """Another net's Metal1 one column past the reach of a Via1 pad."""
-    return [(model.via[(FIRST, ROW, "A")], 1), (model.v_edge[(FIRST, ROW, "A")], 1),
-            (model.use[(FIRST + grid.PAD_REACH + 1, ROW)]["Y"], 1)]
+    """A's gate contact one column past the reach of Y's Via1 pad on the first track."""
+    fixed = no_metal1_across_the_gap(model, "Y") + only_tracks(model, "Y", [FIRST])
+    fixed += [(model.m2[(FIRST, row)]["Y"], 0) for row in range(ROW + 1, len(grid.ROWS))]
+    return fixed + [(model.via[(FIRST, ROW, "Y")], 1), (model.gate_contact[(FIRST + grid.PAD_REACH + 1, "A")], 1)]
 
 
 def strip_slot(model):
     """A Via1 pad six columns from a same-net strip with one Cont."""
     (_, column, _, rows), = [key for key in model.contact_at if key[0] == "n" and key[2] == "Y"]
-    return [(model.via[(column + 6, rows[0], "Y")], 1)]
+    fixed = no_metal1_across_the_gap(model, "Y") + only_tracks(model, "Y", [column + 6])
+    return fixed + [(model.via[(column + 6, rows[0], "Y")], 1)]
 
 
 def rail_strip(model):
@@ -45,14 +56,25 @@ def rail_strip(model):
     return fixed + [(edge, 0) for (c, row, net), edge in model.h_edge.items() if net == "VSS" and row == 0]
 
 
+def gate_metal2(model, row):
+    """A's Metal2 from the first track to the next, joined by a Via1 to A's gate contact there."""
+    column = FIRST + TRACK_STEP
+    return [(model.gate_contact[(column, "A")], 1), (model.via[(column, row, "A")], 1),
+            (model.m2_across[(FIRST, row, "A")], 1)]
+
+
 def across_one_row(model):
     """Horizontal Metal2 of two nets on one row, one track apart."""
-    return [(model.m2_across[(FIRST, ROW, "A")], 1), (model.m2_across[(FIRST + 2 * TRACK_STEP, ROW, "Y")], 1)]
+    fixed = gate_metal2(model, ROW) + no_metal1_across_the_gap(model, "Y")
+    fixed += only_tracks(model, "Y", [FIRST + 2 * TRACK_STEP, FIRST + 3 * TRACK_STEP])
+    return fixed + [(model.m2_across[(FIRST + 2 * TRACK_STEP, ROW, "Y")], 1)]
 
 
 def across_two_rows(model):
     """Horizontal Metal2 of two nets over the same tracks, METAL2_APART rows apart."""
-    return [(model.m2_across[(FIRST, ROW, "A")], 1), (model.m2_across[(FIRST, ROW + grid.METAL2_APART, "Y")], 1)]
+    row = ROW + grid.METAL2_APART
+    fixed = gate_metal2(model, ROW)
+    return fixed + [(model.via[(FIRST + TRACK_STEP, row, "Y")], 1), (model.m2_across[(FIRST, row, "Y")], 1)]
 
 
 MIX = {"XMN1": (8, False), "XMN2": (12, False), "XMP1": (8, False), "XMP2": (15, False)}
@@ -69,19 +91,41 @@ RULE_CASES = [
 ]
 
 
+def drawn(literal_name, solution):
+    """Whether the drawing holds the piece that a fixed literal names (via_, m2h_, gc_, rail_ and so on)."""
+    kind, *rest = literal_name.split("_")
+    if kind == "via":
+        column, row, net = int(rest[0]), int(rest[1]), "_".join(rest[2:])
+        return (column, row, net) in solution.vias
+    if kind == "m2h":
+        column, row, net = int(rest[0]), int(rest[1]), "_".join(rest[2:])
+        return (column, row, net) in solution.metal2_across
+    if kind == "gc":
+        return (int(rest[0]), "_".join(rest[1:])) in solution.gate_contacts
+    if kind == "rail":
+        return (int(rest[0]), "_".join(rest[1:])) in solution.rail_edges
+    if kind == "eh":
+        column, row, net = int(rest[0]), int(rest[1]), "_".join(rest[2:])
+        return (column, row, net) in solution.horizontal
+    if kind == "ev":
+        column, row, net = int(rest[0]), int(rest[1]), "_".join(rest[2:])
+        return (column, row, net) in solution.vertical
+    return True
+
+
 def draw_case(name, source, sites, devices, shares, literals, out):
     cell = read_schematic(CASES / f"{source}.spice")
     recipe = read_recipe(CASES / f"{source}.toml")
     model = RouteModel(cell, recipe, sites, Placement(sites, dict(devices), list(shares)), margin=4 * sites * 6)
-    for literal, value in literals(model):
+    fixed = literals(model)
+    for literal, value in fixed:
         model.m.Add(literal == value)
-    # Draw every piece of the solve, those that reach no terminal included, so that the limit case
-    # itself is drawn even where it joins nothing.
-    everything = set(range(1, model.node_count + 1))
-    model._reached = lambda solver: {net: everything for net in model.anchor}
     status, solution, _ = model.solve((20.0, 0.5), 1, 1)
     if status not in build.SOLVED:
         raise RuntimeError(f"{name}: the routing with its limit case fixed is {status}")
+    missing = [key for key, value in fixed if value and key.Name() and not drawn(key.Name(), solution)]
+    if missing:
+        raise RuntimeError(f"{name}: the limit case is not in the drawing, which leaves out {missing[0].Name()}")
     renamed = dataclasses.replace(cell, name=name)
     layout = draw.draw(renamed, solution)
     build.save_layout(layout, out / "gds" / f"{name}.gds")
