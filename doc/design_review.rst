@@ -188,7 +188,7 @@ row of the pending list that stands for it.
    * - A Via1 at any landing can break M1.b. A pad beside a same-net Metal1 run that turns up 3 to 5 columns further on, or beside a same-net strip with one Cont there, leaves a notch under 0.18 um.
      - high
      - In the flat model a Via1 or access pad keeps same-net vertical wires and single-Cont strips out of those columns, and other nets 6 columns away. The routing between stages takes only the crossings where that whole condition holds.
-     - ``tests/test_routing_room.py`` (pad beside a strip 3, 4 and 5 columns away on either side, 6 accepted, and the same for access pads). Drawn without the constraint, tc_one_contact with a via 3, 4 and 5 columns from its strip failed signoff's drc on M1.b, and tc_room_strip_slot at 6 columns passes it in ``make rule-cases``. The composed cells' candidates come with them.
+     - ``tests/test_routing_room.py`` (pad beside a strip 3, 4 and 5 columns away on either side, 6 accepted, and the same for access pads), which fail under ``tests/faults/pad_slot_dropped.patch`` in signoff's faults check of signoff/central.toml. Drawn without the constraint, tc_one_contact with a via 3, 4 and 5 columns from its strip failed signoff's drc on M1.b, and tc_room_strip_slot at 6 columns passes it in ``make rule-cases``. The composed cells' candidates come with them.
    * - Empty sites between stages left undrawn break NW.b and split the VDD rail.
      - high
      - Every empty site inside a composed cell is drawn as rh_fill_1 is.
