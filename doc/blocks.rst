@@ -106,11 +106,11 @@ blocks/central/config.mk sets the following.
 Results
 -------
 
-The figures of this release come from ``make blocks`` on the cells of commit CIHASH, built at the
-recipe widths of cells/widths.toml, and from signoff's routed check in the same build. The column
-beside them gives the block stage of ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at commit
-f044294, the last run whose figures this page recorded, when every cell was wider and Metal2 ran
-only along the tracks.
+The figures of this release come from the block stage of ``.ci/run`` on a clean clone under
+``taskset -c 0,1`` at commit 7b59e43, which took 75 s with the platform, and from signoff's routed
+check in the same run. A ``make blocks`` on 8 cores gave the same figures. The column beside them
+gives the same stage at commit f044294, the last run whose figures this page recorded, when every
+cell was wider and Metal2 ran only along the tracks.
 
 ================================  ==================================  ==================================
 Figure                            this release                        f044294

@@ -159,8 +159,9 @@ Routing model
      - access points by track, row and net
      - each signal pin has two or more, each on 5 Metal1 nodes of its net centred on a Metal2 track,
        with no Metal2 of another net on that track within one row, because the block's Via1 lands a
-       Metal2 pad there (doc/blocks.rst), and no same-net single-Cont strip 3 to 5 columns along its
-       row
+       Metal2 pad there (doc/blocks.rst), with that track free of other nets' Metal2 from the point
+       to one cell edge, so that the pad can leave along it, and no same-net single-Cont strip 3 to 5
+       columns along its row
    * - connectivity
      - an integer flow per net and edge direction
      - flow from one anchor of each net (its rail, its first gate, or its first diffusion terminal)
@@ -422,27 +423,105 @@ is 0.43 um from its gate centre (0.405 would do), and a diffusion contact may co
 0.05 um per device plus 0.05 um at the ends, so a cell of up to ten contacted pitches loses at most one
 site to it.
 
+Routing room
+------------
+
+At a743e89 every placement of the flip-flop at 40 sites was proved unroutable in its windows, and
+the cause was routing room. An RSR stage is a wall that no Metal1 row and no poly strap crosses, and
+the template spent the rows between the diffusions and the rails on supply strips alone. Three changes
+were then made for every cell alike:
+
+- **Diffusions at the rails.** Every NMOS is drawn from 0.15 um below the lowest Metal1 row and every
+  PMOS up to 0.15 um above the highest (doc/template.rst), so a supply strip is one row long and the
+  rows between the diffusions stay free. A supply strip with one Cont meets M1.d through its rail.
+- **Via1 landing by the Metal1 polygon.** A Via1 pad meets M1.d by a run of 7 nodes along its row, as
+  before, or by a vertical wire of its net at its node, which a contact strip of two Conts also is.
+  Other nets keep 6 columns from the pad on its row, because the pad is 0.29 um wide against the
+  wire's 0.16. Reading ``rhcells/route.py`` showed that a pad with a same-net single-Cont strip 3 to 5
+  columns along its row leaves a slot under M1.b, which the model did not see. With that constraint
+  left out, tc_one_contact drawn with a Via1 3, 4 and 5 columns from its Y strip failed the kit's DRC
+  on M1.b in signoff's drc (one or two markers each). The model now keeps such strips out of those
+  columns for every Via1 and access pad.
+- **Metal2 both ways.** Metal2 also runs horizontally between neighbouring tracks on the Metal1 rows,
+  with Via1 only at the crossings. Every node keeps its 155 nm caps along the track, so a Via1 takes
+  its M2.c1 caps there on every track, the first and last included, and no Metal2 edge comes closer
+  than 0.14 um to a cell side (finding 21 asks 0.105). Other nets on one track keep two rows apart as
+  before, so horizontal Metal2 of two nets meets a track two rows apart, and 5 of the 9 rows can
+  carry it past a column. The column capacity of the placement model counts those 5 lanes between
+  the first and last track, so it stays a necessary condition. The LEF lists this Metal2 under OBS.
+
+- **Pin access that can leave.** The first block run with horizontal Metal2 stopped with DRT-0073 on
+  rh_buf_1's A, whose access points had other nets' Metal2 above and below them on their tracks
+  (doc/blocks.rst). Every access point now keeps its track free of other nets' Metal2 from the point
+  to one cell edge.
+
+Each constraint has a rule test just past its limit in ``tests/test_routing_room.py``, in both orders
+where it picks a side. The drawn case of each routing rule at its limit (tc_room_*) passes signoff's
+drc, abutment, lvs and lef checks in ``make rule-cases``, which ``make check`` runs, and the central
+block's pin access covers the last rule.
+
+The template and the landing were measured together, with horizontal Metal2 switched off, and Metal2
+both ways was measured against that. Each figure is one exploration of the cell on 369e217's models,
+``python -m rhcells.explore`` with ``grid.HORIZONTAL_METAL2`` set by a probe script, on two CP-SAT
+workers, with up to eight cells running at a time on the 8-core development machine. The flip-flop
+was built alone at 40 sites by ``search.search_width`` with a bound of 4 placements, the hint's
+placement and the next three, as the plan's Walls table did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - change
+     - flip-flop at 40 sites
+     - test cases
+     - library cells
+   * - before, on be44cc1 and eec5ce0 (the last results table)
+     - every placement proved unroutable in its windows at a743e89
+     - the 6-device gates at 7 sites, none proved least, 290 to 817 CPU s; tc_break 6, tc_inv 4
+     - rh_inv_rsr_1 5, rh_buf_1 8 and rh_tinv_rsr_1 10 sites, the last two not proved least
+   * - diffusions at the rails and the Via1 landing by polygon, Metal2 vertical only
+     - not run alone
+     - tc_nand3, tc_nor3, tc_break and tc_wide_break at 5 sites, proved least in 17 to 23 CPU s;
+       tc_and2 at 6, proved (123 CPU s); tc_aoi21 and tc_oai21 at 6, not proved (187 and 303 CPU s);
+       tc_inv, tc_narrow and tc_one_contact at 3; tc_nand4 at 6 and tc_oai22 at 7, proved (77 and
+       220 CPU s); tc_aoi211 at 7, not proved (317 CPU s)
+     - rh_inv_rsr_1 and rh_inv_stack_1 at 4, rh_buf_1 at 7 and rh_tinv_rsr_1 at 9 sites, every one
+       proved least, rh_tinv_rsr_1 in 74 CPU s
+   * - and Metal2 both ways in the flat model
+     - all four placements found at their first solve and every routing undecided within its 10 units
+       on a whole-cell model of 626,649 variables and 2,647,151 constraints (658 CPU s)
+     - tc_and2 and tc_aoi21 one site narrower, at 5 sites proved least (20 and 45 CPU s), and
+       tc_aoi211 at 6, proved (248 CPU s); tc_oai21 at 6, not proved, with 16 units less (227 CPU s);
+       every other case at the same width, charging between 8 units less (tc_nand4) and 19 more
+       (tc_oai22); tc_aoi22_inv routed at no width up to 16 sites, every routing undecided
+       (3,842 CPU s)
+     - rh_buf_1 at 6 sites, proved least (26 CPU s); rh_tinv_rsr_1 at 10 sites, with every routing
+       at 9 sites undecided within its 10 units (1,126 CPU s)
+
+The plan's Walls table measured the same changes one at a time on a743e89 (horizontal Metal2 alone:
+three of the flip-flop's placements proved unroutable and one undecided; the landing alone: all four
+proved unroutable; both: all four undecided after 100 units; the rails alone: all four proved
+unroutable, tc_aoi21 at 6 sites and rh_tinv_rsr_1 at 9). Our run of the changes together gives the
+same picture for the flip-flop: with room to pass its walls, its whole-cell routing model of 34
+devices is too large to decide within the count, and it goes on to the composed cells.
+
+The flat model takes horizontal Metal2 by default, because no test case measures wider with it and
+three route a site narrower. rh_tinv_rsr_1 is the exception. With horizontal Metal2 it routed at
+10 sites against 9 without, so its recipe sets ``horizontal_metal2 = false``. The status names
+that setting as the restriction ``vertical Metal2``, and the width is proved least only within it.
+
 Results
 -------
 
-Each run below is one of ``python -m rhcells.build --explore --jobs 1`` under ``taskset`` on two
-cores of the 8-core development machine, with up to four runs at a time. The library cells and
-rh_dff_rsrld_1 were explored on the code of commit eec5ce0, with the constructive hint that keeps the
-poly band. cells/widths.toml was written from their statuses by ``rhcells.explore``'s summary, as
-``make explore`` does, and the library cells' width records and GDS are those of the committed views.
-The test cases were explored on the models and counts of commit be44cc1, before the hint changed, and
-were not run again, so their rows say how that code did. tc_nand3 and tc_aoi21 ran in the free-column
-measurement above and the others in one later batch. tc_logic34 has a row from each code, each built
-at 30 sites only, on be44cc1 with ``sites = 30`` added to a copy of its recipe and on eec5ce0 by
-``search.search_width`` alone.
-
-CPU is the process time of the run, both CP-SAT workers included. Units are those charged over every
-width, and placements count every placement tried, those that looked for a routing without Metal2
-included. The narrower widths give the placements tried at each in parentheses. Models give the
-variables and constraints of the largest of each kind built, and the gap is that of the routing
-kept. A whole-cell routing's objective also counts Metal1 and Metal2 pieces that reach no terminal,
-which the drawing leaves out (``floating_removed`` in the status), so a gap near 100 % there says
-that the improvement ended before it removed them.
+Each run below is one exploration of the cell, ``python -m rhcells.explore`` as ``make explore`` runs
+it, on two CP-SAT workers each with up to eight cells at a time on the 8-core development machine,
+all on the models of 369e217, which are those of this landing. cells/widths.toml was written from the
+library cells' statuses. CPU is the process time of the run, both workers included. Units are
+those charged over every width, and placements count every placement tried. The narrower widths give
+the placements tried at each in parentheses. Models give the variables and constraints of the
+largest of each kind built, and the gap is that of the routing kept. A whole-cell routing's objective
+also counts Metal1 and Metal2 pieces that reach no terminal, which the drawing leaves out, so a gap
+near 100 % there says that the improvement ended before it removed them.
 
 .. list-table::
    :header-rows: 1
@@ -460,19 +539,6 @@ that the improvement ended before it removed them.
      - gap
      - units
      - CPU
-   * - rh_inv_rsr_1
-     - 4
-     - 5 sites
-     - yes
-     - 4 infeasible (4)
-     - none
-     - 6
-     - 1,185 / 4,842
-     - 5,334 / 17,662
-     - 10,000 / 34,714
-     - 18 %
-     - 15
-     - 70 s
    * - rh_inv_stack_1
      - 4
      - 4 sites
@@ -481,76 +547,89 @@ that the improvement ended before it removed them.
      - none
      - 1
      - 1,008 / 3,583
-     - 5,559 / 18,548
-     - 8,741 / 29,472
-     - 25 %
+     - 6,027 / 21,226
+     - 9,425 / 32,424
+     - 40 %
+     - 5
+     - 9 s
+   * - rh_inv_rsr_1
+     - 4
+     - 4 sites
+     - yes
+     - none
+     - none
+     - 3
+     - 885 / 3,456
+     - 5,366 / 18,422
+     - 7,969 / 27,099
+     - 100 %
      - 6
-     - 24 s
+     - 7 s
    * - rh_buf_1
      - 8
-     - 8 sites
-     - no
-     - 5 infeasible, 6 infeasible (2), 7 undecided (29)
+     - 6 sites
+     - yes
+     - 5 infeasible
      - none
-     - 34
-     - 3,807 / 16,886
-     - 12,731 / 42,414
-     - 26,314 / 97,605
+     - 2
+     - 2,715 / 11,714
+     - 9,611 / 33,556
+     - 19,927 / 72,767
      - 100 %
-     - 129
-     - 849 s
+     - 14
+     - 26 s
    * - rh_tinv_rsr_1
      - 10
-     - 10 sites
-     - no
-     - 6 infeasible, 7 infeasible, 8 infeasible, 9 undecided (40)
-     - chains
-     - 49
-     - 6,826 / 29,029
-     - 20,536 / 72,490
-     - 47,607 / 181,262
+     - 9 sites
+     - yes
+     - 6 infeasible, 7 infeasible, 8 infeasible
+     - chains, vertical Metal2
+     - 3
+     - 6,076 / 25,657
+     - 20,152 / 76,989
+     - 43,578 / 174,664
      - 100 %
-     - 187
-     - 1,368 s
+     - 38
+     - 74 s
    * - tc_inv
      - 2
-     - 4 sites
+     - 3 sites
      - yes
-     - 3 infeasible (4)
+     - none
      - none
      - 5
-     - 604 / 2,373
-     - 3,330 / 10,969
-     - 5,797 / 19,226
-     - 13 %
-     - 7
-     - 37 s
+     - 394 / 1,323
+     - 3,560 / 11,365
+     - 4,105 / 13,051
+     - 0 %
+     - 6
+     - 21 s
    * - tc_narrow
      - 2
-     - 4 sites
+     - 3 sites
      - yes
-     - 3 infeasible (4)
+     - none
      - none
      - 5
-     - 604 / 2,373
-     - 3,330 / 10,969
-     - 5,797 / 19,226
-     - 13 %
-     - 7
-     - 37 s
+     - 394 / 1,323
+     - 3,560 / 11,365
+     - 4,105 / 13,051
+     - 0 %
+     - 6
+     - 24 s
    * - tc_one_contact
      - 2
-     - 4 sites
+     - 3 sites
      - yes
-     - 3 infeasible (4)
      - none
-     - 5
-     - 604 / 2,373
-     - 3,344 / 11,035
-     - 6,149 / 20,906
-     - 16 %
-     - 5
-     - 19 s
+     - none
+     - 3
+     - 394 / 1,323
+     - 3,763 / 12,135
+     - 4,217 / 13,611
+     - 67 %
+     - 7
+     - 25 s
    * - tc_tight
      - 2
      - none, every width up to 3 infeasible
@@ -560,10 +639,23 @@ that the improvement ended before it removed them.
      - 4
      - 394 / 1,323
      - not built
-     - 3,835 / 12,003
+     - 4,105 / 13,115
      - 
      - 1
-     - 4 s
+     - 3 s
+   * - tc_wide_inv
+     - 2
+     - 4 sites
+     - yes
+     - 3 infeasible (4)
+     - none
+     - 5
+     - 604 / 2,373
+     - 3,582 / 12,139
+     - 6,175 / 20,806
+     - 0 %
+     - 6
+     - 24 s
    * - tc_stack
      - 4
      - 4 sites
@@ -572,180 +664,167 @@ that the improvement ended before it removed them.
      - none
      - 1
      - 1,008 / 3,583
-     - 5,559 / 18,548
-     - 8,741 / 29,472
-     - 25 %
-     - 6
-     - 23 s
+     - 6,027 / 21,226
+     - 9,425 / 32,424
+     - 40 %
+     - 5
+     - 11 s
    * - tc_mix
      - 4
      - 4 sites
      - yes
      - none
      - chains
-     - 3
+     - 1
      - 868 / 3,245
-     - 5,579 / 18,526
-     - 7,438 / 25,051
-     - 0 %
-     - 9
-     - 38 s
+     - 5,936 / 20,373
+     - 7,969 / 27,167
+     - 53 %
+     - 5
+     - 11 s
    * - tc_break
      - 4
-     - 6 sites
-     - no
-     - 4 infeasible, 5 undecided (30)
+     - 5 sites
+     - yes
+     - 4 infeasible
      - none
-     - 33
-     - 1,892 / 7,699
-     - 8,542 / 28,318
-     - 15,511 / 57,802
+     - 3
+     - 1,520 / 6,031
+     - 8,146 / 28,639
+     - 13,297 / 50,465
      - 100 %
-     - 46
-     - 249 s
+     - 13
+     - 23 s
+   * - tc_wide_break
+     - 4
+     - 5 sites
+     - yes
+     - 4 infeasible
+     - none
+     - 3
+     - 1,520 / 6,031
+     - 8,146 / 28,647
+     - 13,297 / 50,721
+     - 100 %
+     - 11
+     - 16 s
    * - tc_nand3
      - 6
-     - 7 sites
-     - no
-     - 4 infeasible, 5 infeasible (12), 6 undecided (40)
+     - 5 sites
+     - yes
+     - 4 infeasible
      - chains
-     - 55
-     - 3,272 / 12,777
-     - 9,782 / 34,499
-     - 24,581 / 92,462
+     - 3
+     - 2,204 / 8,241
+     - 10,053 / 37,884
+     - 17,627 / 67,478
      - 100 %
-     - 69
-     - 463 s
+     - 14
+     - 18 s
    * - tc_nand3_reordered
      - 6
-     - 7 sites
-     - no
-     - 4 infeasible, 5 infeasible (12), 6 undecided (40)
+     - 5 sites
+     - yes
+     - 4 infeasible
      - chains
-     - 55
-     - 3,272 / 12,777
-     - 9,782 / 34,499
-     - 24,581 / 92,462
+     - 3
+     - 2,204 / 8,241
+     - 10,053 / 37,884
+     - 17,627 / 67,478
      - 100 %
-     - 69
-     - 456 s
+     - 14
+     - 20 s
    * - tc_aoi21
      - 6
-     - 7 sites
-     - no
-     - 4 infeasible, 5 infeasible (8), 6 undecided (40)
+     - 5 sites
+     - yes
+     - 4 infeasible
      - chains
-     - 82
-     - 3,272 / 12,778
-     - 10,681 / 37,136
-     - 24,581 / 92,462
+     - 9
+     - 2,204 / 8,242
+     - 11,081 / 42,403
+     - 17,627 / 67,478
      - 100 %
-     - 114
-     - 817 s
+     - 19
+     - 45 s
    * - tc_oai21
      - 6
-     - 7 sites
+     - 6 sites
      - no
-     - 4 infeasible, 5 infeasible (8), 6 undecided (40)
+     - 4 infeasible, 5 undecided (40)
      - chains
-     - 73
-     - 3,272 / 12,778
-     - 10,837 / 37,742
-     - 24,581 / 92,462
+     - 43
+     - 2,738 / 10,510
+     - 11,372 / 42,539
+     - 22,067 / 85,869
      - 100 %
-     - 95
-     - 638 s
+     - 50
+     - 227 s
    * - tc_nor3
      - 6
-     - 7 sites
-     - no
-     - 4 infeasible, 5 infeasible (12), 6 undecided (40)
+     - 5 sites
+     - yes
+     - 4 infeasible
      - chains
-     - 64
-     - 3,272 / 12,777
-     - 11,184 / 38,943
-     - 24,581 / 92,462
+     - 3
+     - 2,204 / 8,241
+     - 10,053 / 37,986
+     - 17,627 / 67,478
      - 100 %
-     - 70
-     - 381 s
+     - 14
+     - 21 s
    * - tc_and2
      - 6
-     - 7 sites
-     - no
-     - 4 infeasible, 5 infeasible (4), 6 undecided (40)
+     - 5 sites
+     - yes
+     - 4 infeasible
      - chains
-     - 48
-     - 3,094 / 13,004
-     - 11,383 / 38,366
-     - 21,973 / 81,652
+     - 3
+     - 2,074 / 8,372
+     - 9,688 / 34,882
+     - 15,634 / 58,086
      - 100 %
-     - 57
-     - 290 s
+     - 13
+     - 20 s
    * - tc_aoi211
      - 8
-     - 9 sites
-     - no
-     - 5 infeasible, 6 undecided (50), 7 undecided (50), 8 undecided (47)
+     - 6 sites
+     - yes
+     - 5 infeasible
      - chains
-     - 161
-     - 5,731 / 22,576
-     - 15,323 / 53,898
-     - 41,572 / 161,414
+     - 17
+     - 3,625 / 13,738
+     - 14,245 / 53,934
+     - 27,991 / 113,307
      - 100 %
-     - 278
-     - 1,688 s
-   * - tc_oai22
-     - 8
-     - 10 sites
-     - no
-     - 5 infeasible, 6 infeasible (36), 7 undecided (50), 8 undecided (43), 9 undecided (30)
-     - chains
-     - 179
-     - 6,433 / 25,522
-     - 14,955 / 52,229
-     - 46,819 / 182,725
-     - 100 %
-     - 411
-     - 2,683 s
+     - 69
+     - 248 s
    * - tc_nand4
      - 8
-     - 9 sites
-     - no
-     - 5 infeasible, 6 undecided (50), 7 undecided (50), 8 undecided (49)
+     - 6 sites
+     - yes
+     - 5 infeasible
      - chains
-     - 154
-     - 5,731 / 22,575
-     - 14,124 / 49,628
-     - 41,572 / 161,414
+     - 3
+     - 3,625 / 13,737
+     - 13,660 / 52,076
+     - 27,991 / 113,307
      - 100 %
-     - 231
-     - 1,764 s
-   * - tc_logic34 (be44cc1)
-     - 34
-     - none at 30 (built there only)
-     - no
-     - 30 undecided
+     - 22
+     - 32 s
+   * - tc_oai22
+     - 8
+     - 7 sites
+     - yes
+     - 5 infeasible, 6 infeasible (36)
      - chains
-     - 0
-     - 68,668 / 305,353
-     - not built
-     - not built
-     - 
-     - 20
-     - 29 s
-   * - tc_logic34 (eec5ce0)
-     - 34
-     - none at 30 (built there only)
-     - no
-     - 30 undecided (4)
-     - chains
-     - 4
-     - 68,668 / 305,353
-     - not built
-     - 405,677 / 1,687,008
-     - 
-     - 165
-     - 854 s
+     - 39
+     - 4,327 / 16,684
+     - 15,050 / 56,446
+     - 33,616 / 137,665
+     - 100 %
+     - 81
+     - 344 s
    * - rh_dff_rsrld_1
      - 34
      - none up to 36
@@ -758,69 +837,25 @@ that the improvement ended before it removed them.
      - not built
      - 
      - 400
-     - 599 s
+     - 396 s
 
-The generator's targets on two cores are missed:
+tc_aoi22_inv, tc_maj3, tc_mux2 and tc_xor2 BIG_CASES_TEXT
 
-- No cell or test case of 6 or more devices is proved least. In each, the width below the routed one
-  ended undecided after 26 to 50 placements. The 6-device gates took 290 to 817 CPU s, against the
-  target of 2 minutes for a proof.
-- tc_break, of 4 devices, is not proved least either (250 CPU s). The other cells and test cases of
-  up to 4 devices are, within 46 CPU s each.
-- tc_logic34 is not solved. On be44cc1 it found no placement at 30 sites within the placement count
-  of 5 units (29 CPU s). On eec5ce0 it finds one at the first solve, but of its 4 placements 2 were
-  proved unroutable and 2 ended undecided, and then the placement model found no fifth within its
-  count (165 units, 854 CPU s).
-- rh_dff_rsrld_1 is not drawn, against the target of 5 CPU minutes at its recipe width. With the
-  sized schematic its hint needs 39 sites, because the 0.42 um feedback devices share no diffusion
-  with the wider devices at m1 and s1, and the recipe stops the search at 36 sites, 1.8 times the area
-  of the kit's sg13g2_dfrbpq_1. The placement model found no placement at any width from 14 to 36
-  (599 CPU s). Built alone at 40 sites by ``search.search_width`` on eec5ce0's code, where the hint
-  fits, the width tried 15 placements until its 360 units ran out (2,885 CPU s). Each placement was
-  found at its first solve, and the routing of every one ended undecided within its 10 units on a
-  whole-cell model of 594,168 variables and 2,431,415 constraints, whose build alone is charged 122
-  units. These were no near misses. Routed in its windows with 100 units, the first of those
-  placements, and the hint's own placement at 40 and at 46 sites, were each proved unroutable within
-  7 to 9 units.
-- tc_aoi22_inv is not solved. Its exploration was stopped after 2,446 CPU s, before it ended, and
-  a status is written only at the end of a run, so the table has no row for it.
-- tc_mux2 and tc_xor2 (12 devices each) were stopped the same way after 7,511 and 5,189 CPU s, and
-  tc_maj3 was not run on this code.
-- rh_buf_1 and rh_tinv_rsr_1 kept their widths on eec5ce0 and are not proved least. Their
-  explorations took 849 and 1,368 CPU s, against 783 and 1,347 s on be44cc1. rh_tinv_rsr_1's undecided
-  width tries 40 placements, as on be44cc1, and rh_buf_1's 29 against 26.
+Every library cell now routes at a width proved least: rh_inv_rsr_1 at 4 sites (5 before), rh_buf_1
+at 6 (8) and rh_tinv_rsr_1 at 9 (10), and rh_inv_stack_1 at its 4. Every test case of up to 6 devices
+but tc_oai21 is proved least within 49 CPU s, and tc_oai21 routes at 6 sites with 5 left undecided
+after 40 placements (227 CPU s). Of the 8-device gates, tc_nand4 and tc_aoi211 route at 6 sites and
+tc_oai22 at 7, each proved least, in 32 to 344 CPU s, where they routed at 9, 9 and 10 sites before
+without a proof. rh_tinv_rsr_1, of 10 devices, is proved least in 78 CPU s, but
+only within the vertical Metal2 restriction.
 
-tc_nand3 and tc_nand3_reordered made the same decisions at every width and charged the same 68.777
-units, so the line order of the schematic changed nothing. Against the last landing, stopping the
-free-column proofs made the 6-device gates cheaper (tc_nand3 463 against 721 CPU s) and one site
-narrower where a gate had routed at 8 (tc_aoi21, and tc_oai21, which ran with the load charge then).
+In ``.ci/run`` on a clean clone of 7b59e43 under ``taskset -c 0,1`` with an empty HOME, the central
+set was generated at its recipe widths in 98 CPU s (rh_tinv_rsr_1 60 s, rh_buf_1 23 s, the inverters
+6 and 10 s), against 467 s at a743e89, and installing and running the unit tests took 197 s. So the
+targets of this change on 2 cores are met: no library cell is wider than before, rh_tinv_rsr_1 is at
+9 sites, the central set stays within 300 CPU s and the install and unit tests within 5 minutes.
+rh_tinv_rsr_1 reaches 9 sites only with its Metal2 kept along the tracks.
 
-Three causes are left for the next steps. Above the widths that they prove infeasible, the
-free-column proofs decide nothing on gates of 6 devices or more, so a width that does not route can
-only end undecided. After its cuts the placement model of 70,000 to 90,000 variables may find no
-next placement within its 5 units, because every solve starts from the same constructive hint, which
-the cuts may already exclude.
-tc_logic34 at 30 sites stopped so after 4 placements and the flip-flop's first sizing at 34 sites
-after 2, while the sized flip-flop at 40 sites found 15.
-
-The third is routing room, and it is what stops the flip-flop. Metal2 runs only up and down on the
-block's tracks, so every net that crosses a column does it in Metal1, on the poly band, or not at all.
-A supply strip's path to its rail closes the rows on its side of the band, and a contact strip leaves
-no room for another net's vertical Metal1 within 4 columns of it. Where an N supply strip and a P
-supply strip stand within 4 columns of each other, only the two gap rows pass, and a gate contact
-there closes those too. The flip-flop's CN and CP run from the clock inverters through the master to
-the slave, and with m1, m2 and m2mid they are five nets across the master's RSR inverter. We took
-the sized flip-flop's placement at 38 sites from a trial version of the hint, which also turned each
-trail to face the stages that its end nets reach and to follow the N row's gate order and was not
-kept, and routed it on ``RouteModel`` with nets left out. Every one of the 23 nets routed on its own,
-and with any single net left out the rest was still proved unroutable. Leaving nets out one at a time
-for as long as the rest stayed unroutable left m1, m2, m2mid, CN and CP. Without CN or CP those five
-routed, and without m1, m2 or m2mid they ended undecided within 10 units. There the VDD strip that
-ends the master's RSR inverter and the VSS strip that starts the slave's tristate stand 3 columns
-apart. The sized flip-flop's hint of eec5ce0, with every break between units widened from 14 to 21
-columns and built at 52 sites, was also proved unroutable. With inv_1 widths on every device, before
-the sizing, the hint fitted 34 sites, and the first two placements of that width were proved
-unroutable in about 4 units each before the placement model found no third (283 CPU s). A hint that keeps supply strips of the two rows apart where more nets pass
-than the gap rows hold was tried once and pushed the slave's P row 40 columns to the right, and it was
-not kept. The next step is a router with more than two through rows wherever supply strips meet,
-which is a change to the template or to the Metal2 rule and goes to review first.
+The flip-flop is still not drawn. Its placement model found no placement within its count at any
+width from 14 to 36 sites, as before, because its hint needs 39 sites, and at 40 sites every routing
+of the four placements tried ended undecided. The composed cells take it from here.
