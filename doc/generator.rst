@@ -480,11 +480,12 @@ placement and the next three, as the plan's Walls table did.
      - the 6-device gates at 7 sites, none proved least, 290 to 817 CPU s; tc_break 6, tc_inv 4
      - rh_inv_rsr_1 5, rh_buf_1 8 and rh_tinv_rsr_1 10 sites, the last two not proved least
    * - diffusions at the rails and the Via1 landing by polygon, Metal2 vertical only
-     - not run alone
+     - all four placements found at their first solve and every routing undecided within its 10 units
+       on a whole-cell model of 604,536 variables and 2,617,667 constraints (573 CPU s)
      - tc_nand3, tc_nor3, tc_break and tc_wide_break at 5 sites, proved least in 17 to 23 CPU s;
        tc_and2 at 6, proved (123 CPU s); tc_aoi21 and tc_oai21 at 6, not proved (187 and 303 CPU s);
        tc_inv, tc_narrow and tc_one_contact at 3; tc_nand4 at 6 and tc_oai22 at 7, proved (77 and
-       220 CPU s); tc_aoi211 at 7, not proved (317 CPU s)
+       220 CPU s); tc_aoi211 at 7, not proved (317 CPU s); tc_aoi22_inv at 9, not proved (745 CPU s)
      - rh_inv_rsr_1 and rh_inv_stack_1 at 4, rh_buf_1 at 7 and rh_tinv_rsr_1 at 9 sites, every one
        proved least, rh_tinv_rsr_1 in 74 CPU s
    * - and Metal2 both ways in the flat model
@@ -493,7 +494,7 @@ placement and the next three, as the plan's Walls table did.
      - tc_and2 and tc_aoi21 one site narrower, at 5 sites proved least (20 and 45 CPU s), and
        tc_aoi211 at 6, proved (248 CPU s); tc_oai21 at 6, not proved, with 16 units less (227 CPU s);
        every other case at the same width, charging between 8 units less (tc_nand4) and 19 more
-       (tc_oai22); tc_aoi22_inv routed at no width up to 16 sites, every routing undecided
+       (tc_oai22); tc_aoi22_inv routed at no width up to 16 sites, every routing tried undecided
        (3,842 CPU s)
      - rh_buf_1 at 6 sites, proved least (26 CPU s); rh_tinv_rsr_1 at 10 sites, with every routing
        at 9 sites undecided within its 10 units (1,126 CPU s)
@@ -501,14 +502,18 @@ placement and the next three, as the plan's Walls table did.
 The plan's Walls table measured the same changes one at a time on a743e89 (horizontal Metal2 alone:
 three of the flip-flop's placements proved unroutable and one undecided; the landing alone: all four
 proved unroutable; both: all four undecided after 100 units; the rails alone: all four proved
-unroutable, tc_aoi21 at 6 sites and rh_tinv_rsr_1 at 9). Our run of the changes together gives the
-same picture for the flip-flop: with room to pass its walls, its whole-cell routing model of 34
+unroutable, tc_aoi21 at 6 sites and rh_tinv_rsr_1 at 9). Our runs, with and without horizontal Metal2, give
+the same picture for the flip-flop: with room to pass its walls, its whole-cell routing model of 34
 devices is too large to decide within the count, and it goes on to the composed cells.
 
-The flat model takes horizontal Metal2 by default, because no test case measures wider with it and
-three route a site narrower. rh_tinv_rsr_1 is the exception. With horizontal Metal2 it routed at
-10 sites against 9 without, so its recipe sets ``horizontal_metal2 = false``. The status names
-that setting as the restriction ``vertical Metal2``, and the width is proved least only within it.
+The flat model takes horizontal Metal2 by default, because the cells of up to 8 devices are never
+wider with it and three of them route a site narrower. The two cells of 10 devices are the
+exceptions. With horizontal Metal2 rh_tinv_rsr_1 routed at 10 sites against 9 without, and
+tc_aoi22_inv at no width up to 16 against 9, because the first routing of each placement ended
+undecided within its 10 units on the larger whole-cell model. Their recipes therefore set
+``horizontal_metal2 = false``. The status names that setting as the restriction ``vertical Metal2``,
+and a width is proved least only within it. The setting is chosen by hand from these two
+explorations, and the exploration does not try both.
 
 Results
 -------
@@ -825,6 +830,19 @@ near 100 % there says that the improvement ended before it removed them.
      - 100 %
      - 81
      - 344 s
+   * - tc_aoi22_inv
+     - 10
+     - 9 sites
+     - no
+     - 6 infeasible, 7 infeasible, 8 undecided (43)
+     - chains, vertical Metal2
+     - 54
+     - 6,908 / 28,209
+     - 20,419 / 78,210
+     - 48,697 / 215,063
+     - 100 %
+     - 208
+     - 745 s
    * - rh_dff_rsrld_1
      - 34
      - none up to 36
@@ -839,7 +857,10 @@ near 100 % there says that the improvement ended before it removed them.
      - 400
      - 396 s
 
-tc_aoi22_inv, tc_maj3, tc_mux2 and tc_xor2 BIG_CASES_TEXT
+tc_maj3, tc_mux2 and tc_xor2 (12 devices each) and tc_logic34 (34 devices) were not explored to
+their end on this code. The explorations of tc_maj3 and tc_mux2 ran on the same models for 95
+CPU minutes each without ending and were then stopped, tc_xor2 was queued behind them and did not start, and tc_logic34 ran
+for 68 CPU minutes and was stopped the same way, so the table has no rows for them. A status is written only at the end of a run.
 
 Every library cell now routes at a width proved least: rh_inv_rsr_1 at 4 sites (5 before), rh_buf_1
 at 6 (8) and rh_tinv_rsr_1 at 9 (10), and rh_inv_stack_1 at its 4. Every test case of up to 6 devices
