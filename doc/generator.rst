@@ -857,18 +857,20 @@ near 100 % there says that the improvement ended before it removed them.
      - 400
      - 396 s
 
-tc_maj3, tc_mux2 and tc_xor2 (12 devices each) and tc_logic34 (34 devices) were not explored to
-their end on this code. The explorations of tc_maj3 and tc_mux2 ran on the same models for 95
-CPU minutes each without ending and were then stopped, tc_xor2 was queued behind them and did not start, and tc_logic34 ran
-for 68 CPU minutes and was stopped the same way, so the table has no rows for them. A status is written only at the end of a run.
+tc_maj3, tc_mux2 and tc_xor2 (12 devices each) and tc_logic34 (34 devices) were not explored to their
+end on this code. The explorations of tc_maj3 and tc_mux2 ran on the same models for 95 CPU minutes
+each without ending and were then stopped, tc_xor2 was queued behind them and did not start, and
+tc_logic34 ran for 68 CPU minutes and was stopped the same way, so the table has no rows for them. A
+status is written only at the end of a run.
 
 Every library cell now routes at a width proved least: rh_inv_rsr_1 at 4 sites (5 before), rh_buf_1
 at 6 (8) and rh_tinv_rsr_1 at 9 (10), and rh_inv_stack_1 at its 4. Every test case of up to 6 devices
 but tc_oai21 is proved least within 49 CPU s, and tc_oai21 routes at 6 sites with 5 left undecided
 after 40 placements (227 CPU s). Of the 8-device gates, tc_nand4 and tc_aoi211 route at 6 sites and
 tc_oai22 at 7, each proved least, in 32 to 344 CPU s, where they routed at 9, 9 and 10 sites before
-without a proof. rh_tinv_rsr_1, of 10 devices, is proved least in 78 CPU s, but
-only within the vertical Metal2 restriction.
+without a proof. rh_tinv_rsr_1, of 10 devices, is proved least in 74 CPU s, but only within the
+vertical Metal2 restriction, and tc_aoi22_inv, also of 10, routes at 9 sites within it without a
+proof (745 CPU s).
 
 In ``.ci/run`` on a clean clone of 7b59e43 under ``taskset -c 0,1`` with an empty HOME, the central
 set was generated at its recipe widths in 98 CPU s (rh_tinv_rsr_1 60 s, rh_buf_1 23 s, the inverters
