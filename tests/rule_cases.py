@@ -91,26 +91,19 @@ RULE_CASES = [
 ]
 
 
+# the solution's list of each piece that a fixed literal can name, by the literal's prefix
+PIECES = {"via": "vias", "m2h": "metal2_across", "eh": "horizontal", "ev": "vertical",
+          "gc": "gate_contacts", "rail": "rail_edges"}
+
+
 def drawn(literal_name, solution):
-    """Whether the drawing holds the piece that a fixed literal names (via_, m2h_, gc_, rail_ and so on)."""
+    """Whether the drawing holds the piece that a fixed literal names; an unknown kind is an error."""
     kind, *rest = literal_name.split("_")
-    if kind == "via":
-        column, row, net = int(rest[0]), int(rest[1]), "_".join(rest[2:])
-        return (column, row, net) in solution.vias
-    if kind == "m2h":
-        column, row, net = int(rest[0]), int(rest[1]), "_".join(rest[2:])
-        return (column, row, net) in solution.metal2_across
-    if kind == "gc":
-        return (int(rest[0]), "_".join(rest[1:])) in solution.gate_contacts
-    if kind == "rail":
-        return (int(rest[0]), "_".join(rest[1:])) in solution.rail_edges
-    if kind == "eh":
-        column, row, net = int(rest[0]), int(rest[1]), "_".join(rest[2:])
-        return (column, row, net) in solution.horizontal
-    if kind == "ev":
-        column, row, net = int(rest[0]), int(rest[1]), "_".join(rest[2:])
-        return (column, row, net) in solution.vertical
-    return True
+    if kind not in PIECES:
+        raise RuntimeError(f"cannot tell whether {literal_name} is drawn")
+    numbers = 1 if kind in ("gc", "rail") else 2
+    piece = tuple(int(text) for text in rest[:numbers]) + ("_".join(rest[numbers:]),)
+    return piece in getattr(solution, PIECES[kind])
 
 
 def draw_case(name, source, sites, devices, shares, literals, out):
