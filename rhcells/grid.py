@@ -57,6 +57,8 @@ assert tp.METAL2_PITCH - 2 * METAL2_HALF >= value("M2.b")
 # METAL2_APART rows apart where it meets a track, so this many nets can cross a column on it.
 HORIZONTAL_METAL2 = True
 METAL2_LANES = steps(len(ROWS), METAL2_APART)
+# columns from one Metal2 track to the next
+TRACK_STEP = tp.METAL2_PITCH // tp.X_STEP
 # other nets' Metal1 nodes this many columns from a Via1 on its row break M1.b against its pad
 PAD_REACH = max(k for k in range(1, 10) if k * tp.X_STEP - value("M1.a") // 2 - VIA_PAD[0] < value("M1.b"))
 
@@ -76,8 +78,7 @@ def horizontal_metal2(recipe, setting=None):
     """Whether a cell's models take horizontal Metal2: the caller's setting, else the recipe's, else the default."""
     if setting is not None:
         return setting
-    chosen = getattr(recipe, "horizontal_metal2", None)
-    return HORIZONTAL_METAL2 if chosen is None else chosen
+    return HORIZONTAL_METAL2 if recipe.horizontal_metal2 is None else recipe.horizontal_metal2
 
 
 def contacted_pitch():

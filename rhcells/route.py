@@ -177,6 +177,13 @@ class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
         return [net for net in self.nets if self.window[net][0] <= column <= self.window[net][1]]
 
     # pins
+    def track_clear(self, literal, column, rows, net):
+        """The literal keeps other nets' Metal2 off these rows of a track."""
+        for near in rows:
+            for other, metal2 in self.m2.get((column, near), {}).items():
+                if other != net:
+                    self.m.AddImplication(literal, metal2.Not())
+
     def _pins(self):
         self.access = {}
         self.short_pins = []
@@ -194,19 +201,13 @@ class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
                     self.clear_of_verticals(literal, column, row, net, grid.PAD_NOTCH)
                     # The block's Via1 lands a Metal2 pad here, so the cell's own Metal2 of other nets
                     # keeps the same distance from it as from another net's wire end.
-                    for near in range(row - grid.METAL2_APART + 1, row + grid.METAL2_APART):
-                        for other, metal2 in self.m2.get((column, near), {}).items():
-                            if other != net:
-                                self.m.AddImplication(literal, metal2.Not())
+                    self.track_clear(literal, column, range(row - grid.METAL2_APART + 1, row + grid.METAL2_APART), net)
                     # The block router also needs the pad's Metal2 to leave along the track, so the
                     # track stays free of other nets' Metal2 from the access point to one cell edge.
                     ways = []
                     for rows in (range(row + 1, len(ROWS)), range(row - 1, -1, -1)):
                         clear = self.m.NewBoolVar(f"escape_{column}_{row}_{net}")
-                        for near in rows:
-                            for other, metal2 in self.m2.get((column, near), {}).items():
-                                if other != net:
-                                    self.m.AddImplication(clear, metal2.Not())
+                        self.track_clear(clear, column, rows, net)
                         ways.append(clear)
                     self.m.AddBoolOr(ways + [literal.Not()])
                     self.access[(column, row, net)] = literal
@@ -305,7 +306,7 @@ class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
                 m.AddBoolOr(incident + [literal.Not()])
 
     def _objective(self):
-        metal2 = sum(self.m2_edge.values()) + sum(self.m2_across.values()) if self.m2_edge or self.m2_across else 0
+        metal2 = sum(self.m2_edge.values()) + sum(self.m2_across.values())
         vias = sum(self.via.values()) if self.via else 0
         contacts = sum(self.gate_contact.values()) if self.gate_contact else 0
         wire = sum(self.h_edge.values()) + sum(self.v_edge.values()) + sum(self.rail_edge.values())
@@ -437,9 +438,8 @@ class RouteModel(Metal1Layer, Metal2Layer, BandLayer, BooleanModel):
         for (column, row, net), literal in self.m2_edge.items():
             if value_of(literal) and kept(net, self.m2_id[(column, row)], self.m2_id[(column, row + 1)]):
                 solution.metal2_edges.append((column, row, net))
-        step = tp.METAL2_PITCH // tp.X_STEP
         for (column, row, net), literal in self.m2_across.items():
-            if value_of(literal) and kept(net, self.m2_id[(column, row)], self.m2_id[(column + step, row)]):
+            if value_of(literal) and kept(net, self.m2_id[(column, row)], self.m2_id[(column + grid.TRACK_STEP, row)]):
                 solution.metal2_across.append((column, row, net))
         for (column, row, net), literal in self.via.items():
             if value_of(literal) and kept(net, self.m2_id[(column, row)], self.node_id[(column, row)]):

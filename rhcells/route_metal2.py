@@ -1,7 +1,6 @@
 """Via1 and Metal2 of the routing model."""
 
 from . import grid
-from . import template as tp
 from .schematic import SUPPLIES
 
 ROWS = grid.ROWS
@@ -54,12 +53,11 @@ class Metal2Layer:
                     self._via(column, row, net)
 
         # pieces span two nodes at least (M2.d); other nets on a track keep M2.b between capped ends
-        step = tp.METAL2_PITCH // tp.X_STEP
         for column in self.track_columns:
             for row in range(len(ROWS)):
                 for net in routed[column]:
                     incident = [self.m2_edge.get((column, row - 1, net)), self.m2_edge.get((column, row, net)),
-                                self.m2_across.get((column - step, row, net)), self.m2_across.get((column, row, net))]
+                                self.m2_across.get((column - grid.TRACK_STEP, row, net)), self.m2_across.get((column, row, net))]
                     m.AddBoolOr([self.m2[(column, row)][net].Not()] + [edge for edge in incident if edge is not None])
                     for apart in range(1, grid.METAL2_APART):
                         if row + apart >= len(ROWS):

@@ -15,7 +15,7 @@ from rhcells.schematic import read_recipe, read_schematic  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FIRST = tp.METAL2_OFFSET // tp.X_STEP
-TRACK_STEP = tp.METAL2_PITCH // tp.X_STEP
+TRACK_STEP = grid.TRACK_STEP
 ROW = 4
 
 
