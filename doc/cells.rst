@@ -347,7 +347,7 @@ enable is active low (TE_B). Z's capacitance is taken with the driver off.
 ===============  ===========  ==========  =========  ========  =============  =============  ============
 Cell             Size (um)    Area (um2)  FO4 delay  FO4 slew  A capacitance  Z capacitance  Leakage mean
 ===============  ===========  ==========  =========  ========  =============  =============  ============
-rh_tinv_rsr_1    4.32 x 5.04  21.77       439 ps     351 ps    7.60 fF        3.23 fF        172 pW
+rh_tinv_rsr_1    4.32 x 5.04  21.77       439 ps     351 ps    7.60 fF        2.64 fF        172 pW
 sg13g2_einvn_2   4.32 x 3.78  16.33       60 ps      53 ps     4.08 fF        6.00 fF        240 pW
 ===============  ===========  ==========  =========  ========  =============  =============  ============
 

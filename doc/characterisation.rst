@@ -31,8 +31,12 @@ slow_1p08V_125C    ss       1.08 V  125 C
 =================  =======  ======  ======
 
 The corners are read from the locked limits file, so the characteriser and
-signoff cannot disagree on them. The fast corner follows when the CI budget
-allows it.
+signoff cannot disagree on them. The fast corner, fast_1p32V_m40C, follows
+when the CI budget allows it.
+
+The slow corner is taken at 125 C. At ss and 1.08 V these cells are slower
+cold than hot, so slow_1p08V_125C does not bound delay for a chip that runs below
+125 C. No cold slow corner is characterised.
 
 Conventions
 -----------
@@ -56,9 +60,13 @@ output load (pF)     0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16
 The loads are set by what our cells drive. An input of a _1 cell is 5 to
 7 fF, so a fanout of four is about 25 fF and 0.16 pF is a fanout of about
 twenty with its wire. ``max_capacitance`` of every output is therefore
-0.16 pF. The slews cover what our outputs make into that range. The
-stacked inverter's rising output reaches 2.0 ns at 0.16 pF at ss, so the
+0.16 pF. The slews cover what the inverters and the buffer make into that
+range: their rising outputs reach 2.04 ns at most at 0.16 pF at ss, so the
 slew index ends at 2.2 ns and ``max_transition`` of every input is 2.2 ns.
+The rising Z of rh_tinv_rsr_1 reaches 3.06 ns at 0.16 pF at ss, in the A arc
+and in the enable arc, past the index, so the 2.2 ns ``max_transition`` of the inputs it drives
+limits its load before ``max_capacitance`` does (figures from the committed
+slow_1p08V_125C Liberty).
 Both indices step by about a factor of two, which keeps linear interpolation
 between points close. The kit's own grid stops at 0.3 pF and 2.5 ns, because
 its strongest cells drive far more than ours.
@@ -245,8 +253,10 @@ turns its driver off. The hold switch forces a ramp at slew point 4 onto the
 output, and the charge over each edge, less the load's charge at load point 1,
 is divided by the supply. The states are averaged. Over a whole swing the
 charge going up equals the charge coming back, so rise and fall capacitance
-differ only by the small share of charge that the window does not see. The
-tinv's Z has 1.52 fF at tt.
+differ only by the small share of charge that the window does not see. On
+the extracted netlist, which the Liberty describes, the tinv's Z has 2.64 fF
+at tt (``capacitance`` of pin Z in the committed typical Liberty, printed by
+``python -m rhcells.characterise.compare --tristate``).
 
 Energy
 ~~~~~~
