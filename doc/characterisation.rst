@@ -35,8 +35,8 @@ signoff cannot disagree on them. The fast corner, fast_1p32V_m40C, follows
 when the CI budget allows it.
 
 The slow corner is taken at 125 C. At ss and 1.08 V these cells are slower
-cold than hot, so slow_1p08V_125C does not bound delay for a chip that runs below
-125 C. No cold slow corner is characterised.
+cold than hot, so slow_1p08V_125C does not bound delay for a chip that runs
+below 125 C. No cold slow corner is characterised.
 
 Conventions
 -----------
@@ -64,9 +64,9 @@ twenty with its wire. ``max_capacitance`` of every output is therefore
 range: their rising outputs reach 2.04 ns at most at 0.16 pF at ss, so the
 slew index ends at 2.2 ns and ``max_transition`` of every input is 2.2 ns.
 The rising Z of rh_tinv_rsr_1 reaches 3.06 ns at 0.16 pF at ss, in the A arc
-and in the enable arc, past the index, so the 2.2 ns ``max_transition`` of the inputs it drives
-limits its load before ``max_capacitance`` does (figures from the committed
-slow_1p08V_125C Liberty).
+and in the enable arc, past the index, so the 2.2 ns ``max_transition`` of
+the inputs it drives limits its load before ``max_capacitance`` does (figures
+from the committed slow_1p08V_125C Liberty).
 Both indices step by about a factor of two, which keeps linear interpolation
 between points close. The kit's own grid stops at 0.3 pF and 2.5 ns, because
 its strongest cells drive far more than ours.
@@ -256,7 +256,8 @@ charge going up equals the charge coming back, so rise and fall capacitance
 differ only by the small share of charge that the window does not see. On
 the extracted netlist, which the Liberty describes, the tinv's Z has 2.64 fF
 at tt (``capacitance`` of pin Z in the committed typical Liberty, printed by
-``python -m rhcells.characterise.compare --tristate``).
+``python -m rhcells.characterise.compare --tristate --ours
+views/lib/rh_sg13g2_typ_1p20V_25C.lib``).
 
 Energy
 ~~~~~~
